@@ -1,0 +1,63 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/alfrin.toml
+BENCHES := ac noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair vpd_ripple
+STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
+
+.PHONY: all typical gmid sizing stimulus test pytest signoff pending plots clean
+
+all: typical plots
+
+# STIMULUS
+stimulus: $(STIMULUS)
+
+build/stimulus/prbs7_400.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400 --rate 400e6 --start 2e-9
+
+build/stimulus/prbs7_622.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_622 --rate 622e6 --start 2e-9
+
+build/stimulus/prbs7_400_late.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_late --rate 400e6 --start 60e-6
+
+# SIZING
+gmid: build/gmid/.done
+
+build/gmid/.done: alfrin/gmid.py gmid/sweep.sp
+	$(PYTHON) -m alfrin.gmid --out build/gmid --jobs 4
+	touch $@
+
+sizing: gmid
+	@for script in sizing/*.py; do echo "== $$script"; PYTHONPATH=. $(PYTHON) $$script || exit 1; done
+
+# TYPICAL CORNER
+typical: stimulus
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt | tee build/typical/$$bench.txt || exit 1; \
+	done
+	$(PYTHON) -m alfrin.report build/typical > build/typical/results.md
+	@cat build/typical/results.md
+
+plots: stimulus
+	$(PYTHON) -m alfrin.plots build/plots
+
+# TESTS AND SIGN-OFF
+test: pytest sizing stimulus signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: stimulus
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* Alfrin headroom at 0, 10 and 20 uA of light
+.include benches/fixture.sp
+Vdd vdd 0 {vdd}
+Ilight vpd pd dc 10u
+
+.control
+set num_threads=1
+* worst cases are kept in variables because every op starts a new plot
+set tail_worst = 10
+set cascode_worst = 10
+set damc_worst = 10
+foreach light 0 10u 20u
+  alter Ilight dc = $light
+  op
+  * TAILS
+  let vsd = vector(6)
+  let vsd[0] = v(vdd) - v(xrx.xcell1.tail)
+  let vsd[1] = v(vdd) - v(xrx.xcell2.tail)
+  let vsd[2] = v(vdd) - v(xrx.xcell3.tail)
+  let vsd[3] = v(vdd) - v(xrx.xbuffer.tail)
+  let vsd[4] = v(vdd) - v(xrx.xdoc.tail_damc)
+  let vsd[5] = v(vdd) - v(xrx.xdoc.tail_corr)
+  let low = vecmin(vsd)
+  if low < $tail_worst
+    set tail_worst = "$&low"
+  end
+  * TIA CASCODES
+  let margin = vector(2)
+  let margin[0] = v(xrx.tia_sig) - v(xrx.xtia_sig.mid) - @m.xrx.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.tia_dum) - v(xrx.xtia_dum.mid) - @m.xrx.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let low = vecmin(margin)
+  if low < $cascode_worst
+    set cascode_worst = "$&low"
+  end
+  * DAMC PAIR
+  let pair = vector(2)
+  let pair[0] = v(xrx.xdoc.tail_damc) - v(xrx.xdoc.drainp)
+  let pair[1] = v(xrx.xdoc.tail_damc) - v(xrx.xdoc.drainn)
+  let low = vecmin(pair)
+  if low < $damc_worst
+    set damc_worst = "$&low"
+  end
+  let offset_mv = (v(outp) - v(outn)) * 1e3
+  set offset_mv = "$&offset_mv"
+end
+let cascode_margin_mv = $cascode_worst * 1e3
+echo "min_tail_vsd = $tail_worst"
+echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "damc_vsd = $damc_worst"
+echo "offset_20ua_mv = $offset_mv"
+.endc
+.end

@@ -1,0 +1,20 @@
+.subckt tia in out vcas vdd_tia vss
+
+* GAIN STAGE
+XM1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 15 uA/um, gm 7.5 mS
+XM2 out vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 ; 6 uA/um for a low VDSAT
+
+* LOAD AND FEEDBACK
+XR1 vdd_tia out vss sky130_fd_pr__res_high_po_1p41 l=7.47 ; 2 kOhm, 0.6 mA
+XR2 out in vss sky130_fd_pr__res_high_po_0p69 l=20.1 ; 10 kOhm
+XC1 out in sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 ; 3 fF, overshoot 5 % at ss_cold
+
+* Even the low-threshold input device needs about 0.77 V of VGS at ss_cold, so a
+* standing 18 uA through R_F holds the output about 0.18 V below the gate.
+XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=50 ; 51 kOhm
+
+* WIRES
+Cw_in in vss 3f ; wire estimate
+Cw_mid mid vss 1f ; wire estimate
+Cw_out out vss 3f ; wire estimate
+.ends tia

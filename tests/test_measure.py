@@ -1,0 +1,185 @@
+import math
+
+import numpy as np
+import pytest
+
+from alfrin.measure import (MeasureError, eye, read_waveform, recovery_overshoot_pct,
+                            settle_time, step_overshoot_pct)
+from alfrin.prbs import prbs
+
+UI = 2.5e-9
+START = 2e-9
+BITS = prbs(7, 128)
+
+
+def nrz(bits, one=0.3, zero=-0.3, latency_ui=1.3, ramp_ui=0.2, jitter_ui=0.0, levels=None):
+    """A received NRZ wave: linear edges, edge k moved by +-jitter_ui alternately."""
+    time = np.linspace(0, START + (len(bits) + 6) * UI, 40000)
+    value = np.full_like(time, zero if bits[0] == 0 else one)
+    targets = levels if levels is not None else [one if bit else zero for bit in bits]
+    previous = targets[0]
+    value[:] = previous
+    for index in range(1, len(bits)):
+        if targets[index] == previous:
+            continue
+        shift = jitter_ui if index % 2 else -jitter_ui
+        centre = START + (index + latency_ui + shift) * UI
+        ramp = np.clip((time - centre) / (ramp_ui * UI) + 0.5, 0, 1)
+        value = np.where(time >= centre - ramp_ui * UI / 2, previous + (targets[index] - previous) * ramp, value)
+        previous = targets[index]
+    # before the first edge the bench sits at the first level
+    return time, value
+
+
+def test_clean_eye_known_height_width_latency():
+    time, value = nrz(BITS, one=0.3, zero=-0.2)
+    figures = eye(time, value, BITS, UI, START)
+    assert figures["height"] == pytest.approx(0.5, abs=0.005)
+    assert figures["errors"] == 0
+    assert figures["latency_ui"] == pytest.approx(1.3, abs=1 / 64)
+    # a 0.2 UI ramp crossing zero off centre: the zero crossing moves by 0.2 * 0.1 / 0.5 UI either side
+    assert 0.9 <= figures["width_ui"] <= 1.0
+
+
+def test_width_resolves_less_than_a_phase_step():
+    time, value = nrz(BITS, ramp_ui=0.05, jitter_ui=0.01)
+    assert eye(time, value, BITS, UI, START)["width_ui"] == pytest.approx(0.98, abs=0.002)
+
+
+def test_jittered_edges_narrow_the_width():
+    time, value = nrz(BITS, ramp_ui=0.05, jitter_ui=0.1)
+    figures = eye(time, value, BITS, UI, START)
+    assert figures["width_ui"] == pytest.approx(0.8, abs=2 / 64)
+    assert figures["height"] == pytest.approx(0.6, abs=0.01)
+
+
+@pytest.mark.parametrize("weak_first", [True, False])
+def test_worst_one_and_worst_zero_in_both_orders(weak_first):
+    levels = [0.3 if bit else -0.3 for bit in BITS]
+    # isolated bits, so that the weak level is the extreme across the whole unit interval
+    ones = [index for index in range(9, 126) if BITS[index - 1:index + 2] == [0, 1, 0]]
+    zeros = [index for index in range(9, 126) if BITS[index - 1:index + 2] == [1, 0, 1]]
+    weak_one, weak_zero = (ones[2], zeros[-3]) if weak_first else (ones[-3], zeros[2])
+    levels[weak_one] = 0.1
+    levels[weak_zero] = -0.05
+    time, value = nrz(BITS, levels=levels, ramp_ui=0.05)
+    figures = eye(time, value, BITS, UI, START)
+    assert figures["height"] == pytest.approx(0.15, abs=0.01)
+    assert figures["errors"] == 0
+
+
+def test_bits_before_the_window_do_not_count():
+    levels = [0.3 if bit else -0.3 for bit in BITS]
+    levels[3] = -levels[3]
+    time, value = nrz(BITS, levels=levels, ramp_ui=0.05)
+    assert eye(time, value, BITS, UI, START)["height"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_inverted_output_counts_as_errors():
+    time, value = nrz(BITS)
+    figures = eye(time, -value, BITS, UI, START)
+    assert figures["errors"] > 30
+    assert figures["height"] < 0
+
+
+def test_flipped_bits_are_errors():
+    levels = [0.3 if bit else -0.3 for bit in BITS]
+    for index in (20, 50, 90):
+        levels[index] = -levels[index]
+    time, value = nrz(BITS, levels=levels, ramp_ui=0.05)
+    figures = eye(time, value, BITS, UI, START)
+    assert figures["errors"] == 3
+    assert figures["height"] < 0
+
+
+def test_short_record_fails():
+    time, value = nrz(BITS)
+    keep = time < START + 100 * UI
+    with pytest.raises(MeasureError, match="covers"):
+        eye(time[keep], value[keep], BITS, UI, START)
+
+
+def test_missing_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform"):
+        read_waveform(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1\n1e-9 0.2\n2e-9 abc\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        read_waveform(garbled)
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(MeasureError, match="backwards"):
+        read_waveform(backwards)
+    single = tmp_path / "single.txt"
+    single.write_text("0 0.1\n")
+    with pytest.raises(MeasureError, match="fewer"):
+        read_waveform(single)
+    nan = tmp_path / "nan.txt"
+    nan.write_text("0 0.1\n1e-9 nan\n")
+    with pytest.raises(MeasureError, match="finite"):
+        read_waveform(nan)
+
+
+def second_order(time, t_step, zeta, omega, initial, final):
+    t = np.clip(time - t_step, 0, None)
+    damped = omega * math.sqrt(1 - zeta**2)
+    shape = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta / math.sqrt(1 - zeta**2) * np.sin(damped * t))
+    return initial + (final - initial) * shape
+
+
+@pytest.mark.parametrize("initial, final", [(0.5, 0.3), (0.3, 0.5)])
+def test_step_overshoot_known_damping(initial, final):
+    time = np.linspace(0, 20e-9, 20001)
+    value = second_order(time, 1e-9, 0.5, 2 * math.pi * 1e9, initial, final)
+    expected = 100 * math.exp(-math.pi * 0.5 / math.sqrt(1 - 0.25))
+    assert step_overshoot_pct(time, value, 1e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_step_without_overshoot_reads_zero():
+    time = np.linspace(0, 20e-9, 2001)
+    value = 0.4 - 0.1 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 1e-9))
+    assert step_overshoot_pct(time, value, 1e-9) == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("jump", [0.2, -0.2])
+def test_recovery_of_a_first_order_loop(jump):
+    time = np.linspace(0, 60e-6, 60001)
+    t = time - 1e-6
+    value = np.where(t > 0, 0.1 + jump * np.exp(-np.clip(t, 0, None) / 3.3e-6), 0.1)
+    # end distance exp(-59/3.3) of the jump, nothing past the level
+    assert recovery_overshoot_pct(time, value, 1e-6, 200e-9) == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("jump", [0.2, -0.2])
+def test_recovery_that_rings_past_the_level(jump):
+    time = np.linspace(0, 60e-6, 60001)
+    t = np.clip(time - 1e-6, 0, None)
+    value = np.where(time > 1e-6, jump * np.exp(-t / 5e-6) * np.cos(2 * math.pi * t / 20e-6), 0.0)
+    # deepest swing past zero where tan(wt) = -1/(w tau), w tau = pi/2
+    w_t = math.pi - math.atan(2 / math.pi)
+    expected = -100 * math.exp(-w_t / (math.pi / 2)) * math.cos(w_t)
+    assert recovery_overshoot_pct(time, value, 1e-6, 200e-9) == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("jump", [0.01, -0.01])
+def test_runaway_reads_a_hundred_percent_or_more(jump):
+    time = np.linspace(0, 60e-6, 6001)
+    t = np.clip(time - 1e-6, 0, None)
+    value = np.where(time > 1e-6, jump * np.exp(t / 20e-6), 0.0)
+    assert recovery_overshoot_pct(time, value, 1e-6, 200e-9) >= 100
+    monotonic = np.where(time > 1e-6, jump * (1 + t / 1e-6), 0.0)
+    assert recovery_overshoot_pct(time, monotonic, 1e-6, 200e-9) >= 100
+
+
+@pytest.mark.parametrize("jump", [0.2, -0.2])
+def test_settle_time_of_a_first_order_loop(jump):
+    time = np.linspace(0, 60e-6, 60001)
+    t = np.clip(time - 1e-6, 0, None)
+    value = np.where(time > 1e-6, jump * np.exp(-t / 3.3e-6), 0.0)
+    assert settle_time(time, value, 1e-6, 200e-9) == pytest.approx(3.3e-6 * math.log(20), rel=0.02)
+
+
+def test_runaway_never_settles():
+    time = np.linspace(0, 60e-6, 6001)
+    value = np.where(time > 1e-6, 0.01 * np.exp(np.clip(time - 1e-6, 0, None) / 20e-6), 0.0)
+    assert settle_time(time, value, 1e-6, 200e-9) == pytest.approx(59e-6, rel=1e-3)

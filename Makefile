@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
-BENCHES := ac noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair vpd_ripple
+BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
 
 .PHONY: all typical gmid sizing stimulus test pytest signoff pending plots clean

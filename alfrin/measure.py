@@ -155,12 +155,13 @@ def step_overshoot_pct(time, value, t_step):
     return 100 * max(0.0, float(past)) / abs(jump)
 
 
-def recovery_overshoot_pct(time, value, t_step, jump_window):
+def recovery_overshoot_pct(time, value, t_step, jump_window, least_jump=0.0):
     """A step that a loop removes: the larger of the swing past the level before the step
     and the distance from that level at the end, in percent of the first jump.
 
     The first jump is the largest deviation within jump_window after the step, so an
-    output that runs away reads 100 % or more at the end.
+    output that runs away reads 100 % or more at the end. An output that moves by less
+    than least_jump already sits at a rail, and reads 100 %.
     """
     pre = _level_before(time, value, t_step)
     after_time, after = _after(time, value, t_step)
@@ -168,6 +169,8 @@ def recovery_overshoot_pct(time, value, t_step, jump_window):
     if early.size == 0:
         raise MeasureError("no points inside the jump window")
     peak = early[int(np.argmax(np.abs(early)))]
+    if abs(peak) < least_jump:
+        return 100.0
     if peak == 0:
         raise MeasureError("the output did not move")
     direction = math.copysign(1, peak)
@@ -176,14 +179,16 @@ def recovery_overshoot_pct(time, value, t_step, jump_window):
     return 100 * max(past, end) / abs(peak)
 
 
-def settle_time(time, value, t_step, jump_window, band=0.05):
+def settle_time(time, value, t_step, jump_window, band=0.05, least_jump=0.0):
     """Time from the step until the output stays within band of the first jump around the
-    level before the step; an output that never settles reads the whole run."""
+    level before the step; an output that never settles, or sits at a rail, reads the whole run."""
     pre = _level_before(time, value, t_step)
     after_time, after = _after(time, value, t_step)
     early = after[after_time <= t_step + jump_window] - pre
     if early.size == 0:
         raise MeasureError("no points inside the jump window")
+    if float(np.max(np.abs(early))) < least_jump:
+        return float(after_time[-1] - t_step)
     limit = band * float(np.max(np.abs(early)))
     outside = np.nonzero(np.abs(after - pre) > limit)[0]
     if outside.size == 0:
@@ -202,6 +207,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=2e-9, help="centre of the first edge sent")
     parser.add_argument("--t-step", type=float)
     parser.add_argument("--jump-window", type=float, default=200e-9)
+    parser.add_argument("--least-jump", type=float, default=0.0, help="volts; a smaller first jump reads 100 %%")
     parser.add_argument("--scale", type=float, default=1e3, help="eye height unit per volt")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
@@ -220,9 +226,9 @@ def main(argv=None):
         if args.kind == "step":
             print(f"{args.prefix}overshoot_pct = {step_overshoot_pct(time, value, args.t_step):.4g}")
         else:
-            figure = recovery_overshoot_pct(time, value, args.t_step, args.jump_window)
+            figure = recovery_overshoot_pct(time, value, args.t_step, args.jump_window, args.least_jump)
             print(f"{args.prefix}overshoot_pct = {figure:.4g}")
-            settle = settle_time(time, value, args.t_step, args.jump_window)
+            settle = settle_time(time, value, args.t_step, args.jump_window, least_jump=args.least_jump)
             print(f"{args.prefix}settle_us = {settle * 1e6:.4g}")
     return 0
 

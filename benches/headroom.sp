@@ -9,6 +9,7 @@ set num_threads=1
 set tail_worst = 10
 set cascode_worst = 10
 set damc_worst = 10
+set input_worst = 10
 foreach light 0 10u 20u
   alter Ilight dc = $light
   op
@@ -32,6 +33,12 @@ foreach light 0 10u 20u
   if low < $cascode_worst
     set cascode_worst = "$&low"
   end
+  let margin[0] = v(xrx.xtia_sig.mid) - @m.xrx.xtia_sig.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.xtia_dum.mid) - @m.xrx.xtia_dum.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let low = vecmin(margin)
+  if low < $input_worst
+    set input_worst = "$&low"
+  end
   * DAMC PAIR
   let pair = vector(2)
   let pair[0] = v(xrx.xdoc.tail_damc) - v(xrx.xdoc.drainp)
@@ -44,8 +51,10 @@ foreach light 0 10u 20u
   set offset_mv = "$&offset_mv"
 end
 let cascode_margin_mv = $cascode_worst * 1e3
+let input_margin_mv = $input_worst * 1e3
 echo "min_tail_vsd = $tail_worst"
 echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "input_margin_mv = $&input_margin_mv"
 echo "damc_vsd = $damc_worst"
 echo "offset_20ua_mv = $offset_mv"
 .endc

@@ -10,8 +10,9 @@ XR2 out in vss sky130_fd_pr__res_high_po_0p69 l=20.1 ; 10 kOhm
 XC1 out in sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 ; 3 fF, overshoot 5 % at ss_cold
 
 * Even the low-threshold input device needs about 0.77 V of VGS at ss_cold, so a
-* standing 18 uA through R_F holds the output about 0.18 V below the gate.
-XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=50 ; 51 kOhm
+* standing 16 uA through R_F holds the output about 0.16 V below the gate. More would
+* push the input device into triode at 20 uA of light when hot.
+XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=56 ; 57 kOhm
 
 * WIRES
 Cw_in in vss 3f ; wire estimate

@@ -183,3 +183,14 @@ def test_runaway_never_settles():
     time = np.linspace(0, 60e-6, 6001)
     value = np.where(time > 1e-6, 0.01 * np.exp(np.clip(time - 1e-6, 0, None) / 20e-6), 0.0)
     assert settle_time(time, value, 1e-6, 200e-9) == pytest.approx(59e-6, rel=1e-3)
+
+
+def test_output_held_at_a_rail_reads_a_hundred_percent():
+    time = np.linspace(0, 60e-6, 6001)
+    # a latched loop: the output sits at 0.7 V and moves by microvolts
+    value = 0.7 + np.where(time > 1e-6, 9e-6 * (1 - 0.5 * np.exp(-(time - 1e-6) / 1e-6)), 0.0)
+    assert recovery_overshoot_pct(time, value, 1e-6, 100e-9, least_jump=0.01) == 100
+    assert settle_time(time, value, 1e-6, 100e-9, least_jump=0.01) == pytest.approx(59e-6, rel=1e-3)
+    # the same guard leaves a loop that follows the step alone
+    moving = np.where(time > 1e-6, 0.1 * np.exp(-np.clip(time - 1e-6, 0, None) / 3.3e-6), 0.0)
+    assert recovery_overshoot_pct(time, moving, 1e-6, 100e-9, least_jump=0.01) < 1

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -99,25 +100,22 @@ def test_short_record_fails():
         eye(time[keep], value[keep], BITS, UI, START)
 
 
-def test_missing_and_garbled_waveforms_fail(tmp_path):
+def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasureError, match="no waveform"):
         read_waveform(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 0.1\n1e-9 0.2\n2e-9 abc\n")
-    with pytest.raises(MeasureError, match="unreadable"):
-        read_waveform(garbled)
-    backwards = tmp_path / "backwards.txt"
-    backwards.write_text("0 0.1\n2e-9 0.2\n1e-9 0.3\n")
-    with pytest.raises(MeasureError, match="backwards"):
-        read_waveform(backwards)
-    single = tmp_path / "single.txt"
-    single.write_text("0 0.1\n")
-    with pytest.raises(MeasureError, match="fewer"):
-        read_waveform(single)
-    nan = tmp_path / "nan.txt"
-    nan.write_text("0 0.1\n1e-9 nan\n")
-    with pytest.raises(MeasureError, match="finite"):
-        read_waveform(nan)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("unreadable.txt", "unreadable"),
+    ("backwards.txt", "backwards"),
+    ("single.txt", "fewer"),
+    ("empty.txt", "fewer"),
+    ("nan.txt", "finite"),
+    ("one_column.txt", "needs time and value"),
+])
+def test_garbled_waveforms_fail(case, message):
+    with pytest.raises(MeasureError, match=message):
+        read_waveform(Path(__file__).parent / "cases" / "waveforms" / case)
 
 
 def second_order(time, t_step, zeta, omega, initial, final):

@@ -29,7 +29,7 @@ def nrz_points(bits, bit_period, low, high, edge_10_90, start):
     if ramp >= bit_period:
         raise ValueError("edges longer than a bit")
     mean = (low + high) / 2
-    points = [(0.0, mean), (start - ramp / 2, mean)]
+    points = [(0.0, mean)]
     level = mean
     for index, bit in enumerate(bits):
         target = high if bit else low

@@ -15,8 +15,8 @@ A resistor from the input to ``vss`` made it worse (0.85 V), because the current
 input flows out of ``out`` through R_F. The fix is a pull-up from ``vdd_tia`` to the input. Its
 standing current flows through R_F and holds the output about 0.16 V below the gate. The
 first value, 51 kOhm, cost the input device its saturation at 20 uA of light when hot, so it
-became 57 kOhm (see the crossings below). The dummy output at ss_cold is 0.61 V, and cell 1
-keeps 0.31 V across its tail there.
+became 57 kOhm (see the crossings below). The dummy output at ss_cold is 0.61 V, and every
+tail keeps at least 0.31 V there.
 
 TIA input device in triode
 --------------------------
@@ -58,7 +58,7 @@ Limiter gain at fast and hot corners
 Every gain is a bench current times a poly resistor, so at ff, 100 C, 1.71 V with low
 resistors each stage loses about 3.5 dB (the pair's VSD shrinks, its gds doubles and gm/ID falls
 by 16 %). The four stages spread by 15.7 dB between ss_cold and that crossing. The chain still
-gives 91.1 dBohm there, which is its own row. A bias current that tracks the poly resistors
+gives 91.2 dBohm there, which is its own row. A bias current that tracks the poly resistors
 would halve the spread and is a candidate for the next revision.
 
 DAMC gain and headroom
@@ -68,8 +68,8 @@ A low-threshold DAMC pair with its drains at 0.6 V reached an A_d of only 8.8 to
 stops near 18 to 19 in weak inversion and its output resistance is low at 0.24 V of VSD. At ff
 and 100 C its VSD fell to 0.10 V and A_d to 5.3. The pair is now a standard-threshold
 ``pfet_01v8`` (W = 600 um, L = 1 um) with its well on its own tail and its drains at 0.79 V,
-which gives A_d = 13.6. The correction pair keeps 0.37 V across its tail at ss_cold, so the
-higher drain level costs no headroom that a row checks.
+which gives A_d = 13.6. The correction pair keeps 0.34 V across its tail at ss_cold (with the
+350 uA tail described below), so the higher drain level costs no headroom that a row checks.
 
 Narrow DAMC tail
 ----------------
@@ -91,7 +91,7 @@ Low cutoff with low MIM at ss_cold
 
 The larger correction tail raised the loop gain, and with every MIM set to its low corner at
 ss_cold the cutoff reached 92 kHz against the 100 kHz limit. R_int rose by 20 % to 3.65 MOhm a
-side, which gives 78.5 kHz there, 62.8 kHz at ss_cold and 45.5 kHz at tt.
+side, which gives 78.6 kHz there, 62.8 kHz at ss_cold and 45.6 kHz at tt.
 
 Swapped DOC loop passed the stability row
 -----------------------------------------

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the requirements
-and the plan. R1 to R10 come from that review and S1 to S3 from a second reading of the plan
-and the specification. Each finding is a concrete failing case. The last column names the run
+R1 to R10 are the faults found in the plan before any circuit existed, from the requirements
+and the plan alone. S1 to S3 come from a second reading of the plan and the specification.
+Each finding is a concrete failing case. The last column names the run
 that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_cold of
 ``signoff run signoff/alfrin.toml``, and every figure is from the schematic.
 
@@ -42,7 +42,7 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
      - ``offset`` (3 sigma bound 7.4 mV, 50 samples); ``doc_block`` rows
        ``damc_time_constant`` (794 us) and ``damc_offset`` (1.4 mV). The DAMC input sits on the
        output through R_int with no DC current, so the nominal ``offset`` run is the residual
-       at the DAMC input (4.8 mV at tt).
+       at the DAMC input: 5.3 mV at tt, inside the 6 mV mean.
    * - R4
      - The cutoff peaks at ss_cold, where the four resistor-loaded stages have their most gain.
      - serious
@@ -77,15 +77,16 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
      - Without a step limit the 60 us power-up run takes hours.
      - moderate
      - 1 ns maximum step in ``powerup``.
-     - ``powerup`` at tt runs in about 25 s of CPU and receives 128 bits without error.
+     - ``powerup`` at tt runs in about 25 s and receives 128 bits without error.
    * - R9
      - With data running the DOC loop's standing error becomes duty-cycle distortion, and
        ``eye`` starts from an operating point taken with DC light.
      - moderate
      - Residual plus DAMC offset <= 5 mV; a recorded eye after 150 us of PRBS7; duty-cycle
        distortion from the model.
-     - Residual 4.8 mV at tt from ``offset``. The long eye run and the model are not built yet
-       and are listed.
+     - Residual 5.3 mV at tt from the nominal ``offset`` run, plus 1.4 mV of DAMC offset at
+       3 sigma, misses the 5 mV budget and is listed. The long eye run and the model are not
+       built yet and are listed.
    * - R10
      - A photodiode cathode on ``vdd`` injects ripple that the dummy cancels only to the MIM's
        corner spread.

@@ -33,8 +33,10 @@ def test_nrz_edges_and_levels():
     points = nrz_points([1, 0], 2.5e-9, 0.0, 20e-6, 100e-12, 2e-9)
     assert points[0] == (0.0, 10e-6)
     # 10-90 % in 100 ps is a 125 ps linear ramp centred on the bit boundary
-    assert points[2] == pytest.approx((2e-9 - 62.5e-12, 10e-6))
-    assert points[3] == pytest.approx((2e-9 + 62.5e-12, 20e-6))
-    assert points[5] == pytest.approx((4.5e-9 + 62.5e-12, 0.0))
+    assert points[1] == pytest.approx((2e-9 - 62.5e-12, 10e-6))
+    assert points[2] == pytest.approx((2e-9 + 62.5e-12, 20e-6))
+    assert points[4] == pytest.approx((4.5e-9 + 62.5e-12, 0.0))
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
     with pytest.raises(ValueError):
         nrz_points([1, 0], 100e-12, 0.0, 1.0, 100e-12, 0.0)

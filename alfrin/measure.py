@@ -155,6 +155,16 @@ def step_overshoot_pct(time, value, t_step):
     return 100 * max(0.0, float(past)) / abs(jump)
 
 
+def _first_jump(time, value, t_step, jump_window):
+    """Level before the step, the points after it, and the largest deviation within jump_window."""
+    pre = _level_before(time, value, t_step)
+    after_time, after = _after(time, value, t_step)
+    early = after[after_time <= t_step + jump_window] - pre
+    if early.size == 0:
+        raise MeasureError("no points inside the jump window")
+    return pre, after_time, after, float(early[int(np.argmax(np.abs(early)))])
+
+
 def recovery_overshoot_pct(time, value, t_step, jump_window, least_jump=0.0):
     """A step that a loop removes: the larger of the swing past the level before the step
     and the distance from that level at the end, in percent of the first jump.
@@ -163,12 +173,7 @@ def recovery_overshoot_pct(time, value, t_step, jump_window, least_jump=0.0):
     output that runs away reads 100 % or more at the end. An output that moves by less
     than least_jump already sits at a rail, and reads 100 %.
     """
-    pre = _level_before(time, value, t_step)
-    after_time, after = _after(time, value, t_step)
-    early = after[after_time <= t_step + jump_window] - pre
-    if early.size == 0:
-        raise MeasureError("no points inside the jump window")
-    peak = early[int(np.argmax(np.abs(early)))]
+    pre, _, after, peak = _first_jump(time, value, t_step, jump_window)
     if abs(peak) < least_jump:
         return 100.0
     if peak == 0:
@@ -182,15 +187,10 @@ def recovery_overshoot_pct(time, value, t_step, jump_window, least_jump=0.0):
 def settle_time(time, value, t_step, jump_window, band=0.05, least_jump=0.0):
     """Time from the step until the output stays within band of the first jump around the
     level before the step; an output that never settles, or sits at a rail, reads the whole run."""
-    pre = _level_before(time, value, t_step)
-    after_time, after = _after(time, value, t_step)
-    early = after[after_time <= t_step + jump_window] - pre
-    if early.size == 0:
-        raise MeasureError("no points inside the jump window")
-    if float(np.max(np.abs(early))) < least_jump:
+    pre, after_time, after, peak = _first_jump(time, value, t_step, jump_window)
+    if abs(peak) < least_jump:
         return float(after_time[-1] - t_step)
-    limit = band * float(np.max(np.abs(early)))
-    outside = np.nonzero(np.abs(after - pre) > limit)[0]
+    outside = np.nonzero(np.abs(after - pre) > band * abs(peak))[0]
     if outside.size == 0:
         return 0.0
     return float(after_time[outside[-1]] - t_step)

@@ -4,7 +4,7 @@ CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
 
-.PHONY: all typical gmid sizing stimulus test pytest signoff pending plots clean
+.PHONY: all typical gmid sizing stimulus test pytest signoff pending plots crossings clean
 
 all: typical plots
 
@@ -41,6 +41,11 @@ typical: stimulus
 
 plots: stimulus
 	$(PYTHON) -m alfrin.plots build/plots
+
+# CROSSINGS
+# Run by hand, outside CI: it rewrites doc/crossings.md and exits non-zero when a bench fails to run.
+crossings:
+	$(PYTHON) -m alfrin.crossings
 
 # TESTS AND SIGN-OFF
 test: pytest sizing stimulus signoff pending

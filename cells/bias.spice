@@ -13,7 +13,7 @@ XC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 * sits one cascode VGS plus roughly the input device's VDSAT above ground. Its
 * feed resistor makes the current follow supply and sheet resistance as the TIA
 * current does.
-XR1 vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=44.2 ; 45 kOhm, 20 uA
+XR1 vdd vcas vss sky130_fd_pr__res_high_po_0p35 l=39.3 ; 40 kOhm, 24 uA
 XM1 vcas vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 XC2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.8 pF
 

@@ -10,9 +10,11 @@ XR2 out in vss sky130_fd_pr__res_high_po_0p69 l=20.1 ; 10 kOhm
 XC1 out in sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 ; 3 fF, overshoot 5 % at ss_cold
 
 * Even the low-threshold input device needs about 0.77 V of VGS at ss_cold, so a
-* standing 16 uA through R_F holds the output about 0.16 V below the gate. More would
-* push the input device into triode at 20 uA of light when hot.
-XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=56 ; 57 kOhm
+* standing 8 uA through R_F holds the output about 0.09 V below the gate, which keeps
+* cell 1's tail above 0.25 V there. The same current lowers the output when hot, where
+* 20 uA of light leaves little room under the input device and its cascode, so the
+* pull-up is no stronger than ss_cold needs.
+XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=88.5 ; 90 kOhm
 
 * WIRES
 Cw_in in vss 3f ; wire estimate

@@ -18,12 +18,12 @@ alter @c.xrx.xtia_sig.xc1.c1[capacitance] = 1.78e-15 * 1.255 * 1.255
 alter @c.xrx.xtia_dum.xc1.c1[capacitance] = 1.78e-15 * 1.255 * 1.255
 alter @c.xrx.xcell1.xcnp.c1[capacitance] = 1.78e-15 * 2.555 * 2.555
 alter @c.xrx.xcell1.xcnn.c1[capacitance] = 1.78e-15 * 2.555 * 2.555
-alter @c.xrx.xcell2.xcnp.c1[capacitance] = 1.78e-15 * 2.735 * 2.735
-alter @c.xrx.xcell2.xcnn.c1[capacitance] = 1.78e-15 * 2.735 * 2.735
-alter @c.xrx.xcell3.xcnp.c1[capacitance] = 1.78e-15 * 2.735 * 2.735
-alter @c.xrx.xcell3.xcnn.c1[capacitance] = 1.78e-15 * 2.735 * 2.735
-alter @c.xrx.xbuffer.xcnp.c1[capacitance] = 1.78e-15 * 2.355 * 2.355
-alter @c.xrx.xbuffer.xcnn.c1[capacitance] = 1.78e-15 * 2.355 * 2.355
+alter @c.xrx.xcell2.xcnp.c1[capacitance] = 1.78e-15 * 2.935 * 2.935
+alter @c.xrx.xcell2.xcnn.c1[capacitance] = 1.78e-15 * 2.935 * 2.935
+alter @c.xrx.xcell3.xcnp.c1[capacitance] = 1.78e-15 * 2.935 * 2.935
+alter @c.xrx.xcell3.xcnn.c1[capacitance] = 1.78e-15 * 2.935 * 2.935
+alter @c.xrx.xbuffer.xcnp.c1[capacitance] = 1.78e-15 * 3.695 * 3.695
+alter @c.xrx.xbuffer.xcnn.c1[capacitance] = 1.78e-15 * 3.695 * 3.695
 let c_ma_pf = @c.xrx.xdoc.xcmp1.c1[capacitance] * 8e12
 echo "c_ma_pf = $&c_ma_pf"
 

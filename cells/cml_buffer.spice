@@ -14,10 +14,11 @@ XRCOMMONA common vss vss sky130_fd_pr__res_high_po_5p73 l=2.24  ; two 200 ohm in
 XRCOMMONB common vss vss sky130_fd_pr__res_high_po_5p73 l=2.24
 
 * NEUTRALIZATION
-* The crossed capacitors cancel the pair's gate-drain overlap, which the stage gain
-* would otherwise multiply into the previous stage's load.
-XCNP inp outp sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3  ; 12 fF
-XCNN inn outn sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* The crossed capacitors are more than twice the pair's gate-drain overlap. With the
+* buffer's gain of 1.1 to 1.7 each one takes up to two thirds of its value off cell 3's
+* load, whose pole sets the limiter's bandwidth at ff, 100 C and high resistors.
+XCNP inp outp sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64  ; 28 fF
+XCNN inn outn sky130_fd_pr__cap_mim_m3_1 w=3.64 l=3.64
 
 * WIRE ESTIMATES
 Cw_tail tail vss 3f  ; wire estimate

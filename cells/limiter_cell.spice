@@ -14,8 +14,8 @@ XRLOADN outn vss vss sky130_fd_pr__res_high_po_1p41 l=8.33
 * NEUTRALIZATION
 * The crossed capacitors cancel the pair's gate-drain overlap, which the stage gain
 * would otherwise multiply into the previous stage's load.
-XCNP inp outp sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68  ; 16 fF
-XCNN inn outn sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68
+XCNP inp outp sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88  ; 18 fF
+XCNN inn outn sky130_fd_pr__cap_mim_m3_1 w=2.88 l=2.88
 
 * WIRE ESTIMATES
 Cw_tail tail vss 3f  ; wire estimate

@@ -73,7 +73,7 @@ class Run:
 
 
 # CONFIGURATION
-def configuration(crossings=CROSSINGS, include=CONFIG, name="crossings"):
+def configuration(crossings=CROSSINGS, include=CONFIG, name="crossing_runs"):
     lines = [f'include = "{include}"', f'name = "{name}"', ""]
     for crossing in crossings:
         lines += ["[[corner]]", f'name = "{crossing.name}"', f'process = "{crossing.process}"',
@@ -293,7 +293,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     BUILD.mkdir(parents=True, exist_ok=True)
-    config = BUILD / "crossings.toml"
+    config = BUILD / "crossing_runs.toml"
     config.write_text(configuration())
     todo = [(corner, bench) for corner, bench in plan() if not args.only or bench in args.only]
 

@@ -44,7 +44,7 @@ plots: stimulus
 
 # CROSSINGS
 # Run by hand, outside CI: it rewrites doc/crossings.md and exits non-zero when a bench fails to run.
-crossings:
+crossings: stimulus
 	$(PYTHON) -m alfrin.crossings
 
 # TESTS AND SIGN-OFF

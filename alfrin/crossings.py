@@ -46,7 +46,8 @@ CROSSINGS = [
     Crossing("tt_hot", "tt", 1.89, 100, "", "typical devices, hot, high supply"),
 ]
 
-BENCHES = ["tia_pair", "tia_step", "limiter_chain", "doc_block", "bias_block", "ac", "headroom", "noise", "psrr"]
+BENCHES = ["tia_pair", "tia_step", "limiter_chain", "doc_block", "bias_block", "ac", "headroom", "noise", "psrr",
+           "doc_step", "eye"]
 
 # signoff sets resistors and MIM together, so this bench sets every MIM to its low corner
 # with alter while the corner keeps its high resistors

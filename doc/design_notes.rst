@@ -15,7 +15,7 @@ A resistor from the input to ``vss`` made it worse (0.85 V), because the current
 input flows out of ``out`` through R_F. The fix is a pull-up from ``vdd_tia`` to the input. Its
 standing current flows through R_F and holds the output about 0.16 V below the gate. The
 first value, 51 kOhm, cost the input device its saturation at 20 uA of light when hot, so it
-became 57 kOhm (see the crossings below). The dummy output at ss_cold is 0.61 V, and every
+became 57 kOhm and later 90 kOhm (see the crossings below). The dummy output at ss_cold is 0.61 V, and every
 tail keeps at least 0.31 V there.
 
 TIA input device in triode
@@ -106,17 +106,129 @@ now reads 100 % when the first jump is under 10 mV. The swap reads 100 % at ever
 Crossings
 ---------
 
-Every bench was run once at six crossings beside the four corners: ff at 100 C and 1.71 V with
-low and with high passives, ss at 0 C and 100 C with low passives, ff at 0 C and 1.89 V with
-high passives, and tt at 100 C and 1.89 V. Every binding row held. Two project rows did not:
+``make crossings`` runs each block's shortest bench, and the eye and DOC recovery, at six
+crossings of the specification's ranges:
 
-- With the first pull-up (51 kOhm) the TIA cascode kept only 15 mV above VDSAT at ff, 100 C,
-  1.71 V with high resistors. The 57 kOhm pull-up gives 28 mV there, but the input device is
-  still 10 mV into triode at 20 uA of light. The pull-up's standing current is the cause. It
-  is set by ss_cold, where the threshold is highest, and costs headroom when hot. The case is
-  listed as open.
-- The limiter chain's bench bandwidth was 585 MHz at the same crossing (row: 600 MHz). The
-  whole chain has 373 MHz there, against 280 MHz. Listed as open.
+- ss at 0 C and at 100 C, 1.71 V, with low passives
+- ff at 100 C, 1.71 V, with low and with high passives
+- ff at 0 C, 1.89 V, with high passives
+- tt at 100 C, 1.89 V
+
+``ac_cap_low`` covers every MIM at its low corner with high resistors, at ss_cold and at ff,
+0 C, 1.89 V. The results are in the generated Crossings table.
+
+The first cut missed two rows at ff, 100 C, 1.71 V with high resistors: the TIA input device
+and the limiter bandwidth. Both are mended (the next two notes). They are kept as rows of the
+signoff configuration ``crossings``, together with the cascode margin and cell 1's tail at
+ss, 0 C with low passives, where the mend took margin.
+
+The only verdicts that still miss are those of the DAMC time constant, which is a budget for
+the typical corner. With low passives R_int C_MA falls by a quarter, so it reads 482 us at
+ss_cold_low, 508 us at ss_hot_low and 583 us at ff_hot_low, against 600 us. The cutoff it
+serves holds there, at 50.2, 29.6 and 20.2 kHz, so these misses are listed and not mended.
+
+TIA input device in triode at ff, 100 C, high resistors
+-------------------------------------------------------
+
+At ff, 100 C, 1.71 V with high resistors and 20 uA of light the signal TIA's output sat at
+0.287 V. The photocurrent took 0.24 V through R_F, which is 11.8 kOhm there, and the
+pull-up's 13 uA took another 0.16 V off the 0.68 V gate. The input device needed 0.145 V of
+VDSAT and the cascode 0.124 V, which left 18 mV for both. The input device was 9.9 mV into
+triode and the cascode kept 27.9 mV (``headroom`` at crossing ff_hot_high of ``make crossings``).
+
+The pull-up's own share of the output's spread over corners is small, because R_F/R3 only
+scales the spread of VGS. It was, however, stronger than ss_cold needs. There it holds the TIA
+outputs down for cell 1's tail, which kept 0.315 V at ss_cold and 0.306 V at ss, 0 C with low
+passives against the 0.25 V row. We spent that slack:
+
+- The pull-up went from 57 to 90 kOhm. Its current at the crossing falls to 8.6 uA, and the
+  output rises by 44 mV.
+- The cascode replica's feed went from 45 to 40 kOhm. This lifts ``vcas`` by 12 mV and gives
+  part of the cascode's new margin to the input device.
+
+==========================  ============  ======  ======
+Figure                      Where         Before  After
+==========================  ============  ======  ======
+input_margin_mv             ff_hot_high   -9.9    13.0
+cascode_margin_mv           ff_hot_high   27.9    56.5
+min_tail_vsd (V)            ss_cold_low   0.306   0.269
+tail_headroom (V)           ss_cold       0.315   0.276
+supply_rejection (dB)       ss_cold       -9.40   -8.52
+tia_stability (%)           ss_cold       5.01    5.26
+==========================  ============  ======  ======
+
+Crossing figures come from ``make crossings`` and corner figures from ``signoff sim
+signoff/alfrin.toml BENCH --corner C``. Supply rejection at ss_cold loses 0.9 dB because cell
+1's tail has less source-drain voltage. A cascode 1.5 times wider gave 13 mV more but raised
+the TIA overshoot at ss_cold to 8.3 %, so it was not kept.
+
+Limiter bandwidth at ff, 100 C, high resistors
+----------------------------------------------
+
+The ``limiter_chain`` bench gave 585 MHz at ff, 100 C, 1.71 V with high resistors, against its
+600 MHz row, and 605 MHz with low resistors. The loads are 18 % above nominal there, 14 % for
+the corner and 4 % for the heat. Taken stage by stage, the slowest pole was cell 3's output at
+820 MHz, which carries the buffer's 70 fF of gate capacitance. The other stages were at 1.0 to
+1.3 GHz.
+
+The buffer's gain is only 1.1 to 1.7, so its crossed capacitors, each of which loads the input
+by Cn (1 - A), did almost nothing. They went from 12 to 28 fF and now take up to two thirds of
+their value off cell 3's load. The crossed capacitors of cells 2 and 3 went from 16 to 18 fF.
+
+==============================  ============  ======  ======
+Figure                          Where         Before  After
+==============================  ============  ======  ======
+limiter_chain bw_mhz            ff_hot_high   585     628
+limiter_chain bw_mhz            ff_hot_low    605     620
+limiter_chain bw_mhz            tt            693     752
+limiter_chain peaking_db        ss_cold       0.02    0.60
+ac bw_mhz                       ff_hot_high   373     421
+ac peaking_db                   ss_cold       1.16    1.17
+==============================  ============  ======  ======
+
+We tried three other settings. The buffer alone at 28 fF gave 614 and 613 MHz. Cells at
+20 fF with the buffer at 28 fF gave 640 and 628 MHz but peaked by 1.1 dB at ss_cold. Cells at
+12 fF gave 564 MHz.
+
+Transimpedance at ff, 100 C, low resistors
+------------------------------------------
+
+The chain gives 91.4 dBohm at ff, 100 C, 1.71 V with low resistors, against the 90 dBohm row
+``transimpedance_fast_hot``. We aimed for 93 dBohm and did not reach it.
+
+The gain spreads by 17.4 dB between that crossing and ss_cold (108.8 dBohm). Ff, 0 C, 1.89 V
+with high passives is nearly as high (107.6 dBohm). At those corners the dummy MIM is 23 fF
+above the photodiode, so ripple on ``vpd`` reads 18.6 dB at ss_cold and 18.2 dB at that
+crossing, against the 20 dB row. It follows the gain at 200 MHz dB for dB. A change that adds
+the same gain everywhere can add only about 1.4 dB, so reaching 93 dBohm needs a smaller
+spread.
+
+Each attempt below ran on a copy of the mended cells, with ``signoff sim`` and the crossing
+corners. The mended circuit itself gives 91.4 dBohm at ff_hot_low.
+
+- R_F from 10 to 12.5 kOhm. This gives 93.1 dBohm, but ``vpd_ripple`` reads 20.1 dB at ss_cold
+  and at ff_cold_high. The larger photocurrent drop also leaves the input device at -5.8 mV and
+  the cascode at -3.3 mV at ff_hot_high.
+- Half the tail reference from a 67 kOhm poly resistor at ``vbp``, with the NMOS copy of
+  ``iref`` halved, so that the tails follow 1/R. This gives 92.1 dBohm, and 106.9 dBohm at
+  ss_cold with ``vpd_ripple`` at 16.7 dB. The tail falls to 405 uA at ss_cold, below the 425 uA
+  of ``bias_mirror``. The current now also follows VDD and drops at 1.71 V, where the crossing
+  sits. The tails no longer copy the bench reference alone, as the specification's plain
+  mirror has them.
+- The same bias with R_F at 11.5 kOhm. This gives 93.2 dBohm with ``vpd_ripple`` at 17.6 and
+  19.1 dB. The cascode keeps only 19.9 mV against 25 mV at ff_hot_high, and ``bias_mirror``
+  misses as above.
+- R_F as an n-diffusion resistor of 10 kOhm at tt, which spreads by +-10 % with 1.4e-3/K. This
+  gives 93.1 dBohm with ``vpd_ripple`` at 17.5 and 18.5 dB. The cascode keeps 23.5 mV at
+  ff_hot_high and the overshoot is 7.8 % at ss_cold. The specification names a res_high_po
+  feedback resistor.
+- Cell 1's pair from 30 to 40 um, which is gain outside the DOC loop. This gives 92.4 dBohm,
+  but 109.8 dBohm at ss_cold with ``vpd_ripple`` at 19.6 dB. The limiter bench falls to 587 MHz
+  at ff_hot_low.
+
+A reference that follows the poly sheet and temperature would shrink the spread. It would
+replace the plain mirror and the ``bias_mirror`` row, so it is an architecture change, with
+its own review, for the next revision. The margin stays at 1.4 dB and is listed.
 
 Simulator traps
 ---------------
@@ -128,3 +240,5 @@ Simulator traps
   each capacitor with ``alter``.
 - Vectors made before an ``op`` are not seen after it, so the headroom bench keeps its worst
   cases in control variables.
+- ``ac_cap_low`` sets every MIM with ``alter`` from its drawn size typed in, so a resized MIM
+  must be changed there too, or the bench keeps the old value without a warning.

@@ -1,26 +1,52 @@
 .subckt doc_loop sensep sensen corrp corrn vbp vdd vss
 
 * INTEGRATING RESISTORS
-XRIP1 sensep rintp_1 vss sky130_fd_pr__res_high_po_0p35 l=367 ; 3.65 MOhm a side in ten segments
-XRIP2 rintp_1 rintp_2 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP3 rintp_2 rintp_3 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP4 rintp_3 rintp_4 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP5 rintp_4 rintp_5 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP6 rintp_5 rintp_6 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP7 rintp_6 rintp_7 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP8 rintp_7 rintp_8 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP9 rintp_8 rintp_9 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIP10 rintp_9 gatep vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN1 sensen rintn_1 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN2 rintn_1 rintn_2 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN3 rintn_2 rintn_3 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN4 rintn_3 rintn_4 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN5 rintn_4 rintn_5 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN6 rintn_5 rintn_6 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN7 rintn_6 rintn_7 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN8 rintn_7 rintn_8 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN9 rintn_8 rintn_9 vss sky130_fd_pr__res_high_po_0p35 l=367
-XRIN10 rintn_9 gaten vss sky130_fd_pr__res_high_po_0p35 l=367
+XRIP1 sensep rintp_1 vss sky130_fd_pr__res_high_po_0p35 l=159.565 ; 3.65 MOhm a side in 23 strips interleaved with the other side
+XRIP2 rintp_1 rintp_2 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP3 rintp_2 rintp_3 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP4 rintp_3 rintp_4 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP5 rintp_4 rintp_5 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP6 rintp_5 rintp_6 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP7 rintp_6 rintp_7 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP8 rintp_7 rintp_8 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP9 rintp_8 rintp_9 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP10 rintp_9 rintp_10 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP11 rintp_10 rintp_11 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP12 rintp_11 rintp_12 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP13 rintp_12 rintp_13 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP14 rintp_13 rintp_14 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP15 rintp_14 rintp_15 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP16 rintp_15 rintp_16 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP17 rintp_16 rintp_17 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP18 rintp_17 rintp_18 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP19 rintp_18 rintp_19 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP20 rintp_19 rintp_20 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP21 rintp_20 rintp_21 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP22 rintp_21 rintp_22 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIP23 rintp_22 gatep vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN1 sensen rintn_1 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN2 rintn_1 rintn_2 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN3 rintn_2 rintn_3 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN4 rintn_3 rintn_4 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN5 rintn_4 rintn_5 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN6 rintn_5 rintn_6 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN7 rintn_6 rintn_7 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN8 rintn_7 rintn_8 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN9 rintn_8 rintn_9 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN10 rintn_9 rintn_10 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN11 rintn_10 rintn_11 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN12 rintn_11 rintn_12 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN13 rintn_12 rintn_13 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN14 rintn_13 rintn_14 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN15 rintn_14 rintn_15 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN16 rintn_15 rintn_16 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN17 rintn_16 rintn_17 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN18 rintn_17 rintn_18 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN19 rintn_18 rintn_19 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN20 rintn_19 rintn_20 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN21 rintn_20 rintn_21 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN22 rintn_21 rintn_22 vss sky130_fd_pr__res_high_po_0p35 l=159.565
+XRIN23 rintn_22 gaten vss sky130_fd_pr__res_high_po_0p35 l=159.565
 
 * DAMC PAIR
 * Standard-threshold devices on purpose. A low-threshold pair leaves its drains under 0.1 V
@@ -59,17 +85,4 @@ XCMN8 drainn gaten sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMCP corrn drainp tail_corr tail_corr sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06 ; 1.23 mS at 125 uA each
 XMCN corrp drainn tail_corr tail_corr sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 XMCT tail_corr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=143.1 ps=163.8 ; 350 uA, holds the loop at 20 uA of steady light
-
-* WIRE LOADS
-Cw_sensep sensep vss 10f ; wire estimate
-Cw_sensen sensen vss 10f ; wire estimate
-Cw_gatep gatep vss 20f ; wire estimate
-Cw_gaten gaten vss 20f ; wire estimate
-Cw_drainp drainp vss 20f ; wire estimate
-Cw_drainn drainn vss 20f ; wire estimate
-Cw_tail_damc tail_damc vss 3f ; wire estimate
-Cw_tail_corr tail_corr vss 5f ; wire estimate
-Cw_corrp corrp vss 15f ; wire estimate
-Cw_corrn corrn vss 15f ; wire estimate
-Cw_vbp vbp vss 5f ; wire estimate
 .ends doc_loop

@@ -1,10 +1,13 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
+LAYOUT := build/layout/doc_loop.gds
 
-.PHONY: all typical gmid sizing stimulus test pytest signoff pending plots clean
+.PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots clean
 
 all: typical plots
 
@@ -19,6 +22,18 @@ build/stimulus/prbs7_622.sp: alfrin/prbs.py
 
 build/stimulus/prbs7_400_late.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_late --rate 400e6 --start 60e-6
+
+# LAYOUT
+layout: $(LAYOUT)
+
+# Magic does not fail on a script error, so the GDS is removed first and must reappear.
+$(LAYOUT): layout/doc_loop.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/doc_loop.tcl < /dev/null
+	test -s $@
+
+layout-plot: $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT) doc/img/doc_loop_layout.png
 
 # SIZING
 gmid: build/gmid/.done
@@ -48,7 +63,7 @@ test: pytest sizing stimulus signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus
+signoff: stimulus layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

@@ -46,7 +46,7 @@ sizing: gmid
 	@for script in sizing/*.py; do echo "== $$script"; PYTHONPATH=. $(PYTHON) $$script || exit 1; done
 
 # TYPICAL CORNER
-typical: stimulus
+typical: stimulus layout
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt | tee build/typical/$$bench.txt || exit 1; \

@@ -19,12 +19,11 @@ Vdrainn xdut.drainn 0 0
 
 .control
 set num_threads=1
-let w = 2 * pi * 1e6
 
 * P SIDE
 ac lin 1 1e6 1e6
-let cma_p_pf = abs(imag(i(vdrainp)) / w * 1e12)
-let cross_p_ff = abs(imag(i(vdrainn)) / w * 1e15)
+let cma_p_pf = abs(imag(i(vdrainp)) / (2 * pi * 1e6) * 1e12)
+let cross_p_ff = abs(imag(i(vdrainn)) / (2 * pi * 1e6) * 1e15)
 echo "cma_p_pf = $&cma_p_pf"
 echo "gate_to_far_drain_p_ff = $&cross_p_ff"
 set cma_p_value = "$&cma_p_pf"

@@ -4,7 +4,6 @@ import struct
 import sys
 import zlib
 
-import klayout.db as db
 import klayout.lay as lay
 
 # drawing layers worth seeing at block scale; the rest would only hide the devices

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while the first cut was designed, its cause and the fix.
+Each note records a failure met while the circuits were designed and drawn, its cause and the fix.
 Figures come from ``signoff sim`` runs of the named bench at the named corner.
 
 TIA output too high at ss_cold
@@ -123,9 +123,11 @@ signoff configuration ``crossings``, together with the cascode margin and cell 1
 ss, 0 C with low passives, where the mend took margin.
 
 The only verdicts that still miss are those of the DAMC time constant, which is a budget for
-the typical corner. With low passives R_int C_MA falls by a quarter, so it reads 482 us at
-ss_cold_low, 508 us at ss_hot_low and 583 us at ff_hot_low, against 600 us. The cutoff it
-serves holds there, at 50.2, 29.6 and 20.2 kHz, so these misses are listed and not mended.
+the typical corner. With low passives R_int C_MA falls by a quarter. On the schematic it read
+482 us at ss_cold_low, 508 us at ss_hot_low and 583 us at ff_hot_low, against 600 us. With the
+extracted DOC loop it reads 510 and 537 us at the first two and meets the budget at the third.
+The cutoff it serves holds there, at 47.4, 27.9 and 19.1 kHz, so these misses are listed and
+not mended.
 
 TIA input device in triode at ff, 100 C, high resistors
 -------------------------------------------------------
@@ -230,6 +232,84 @@ A reference that follows the poly sheet and temperature would shrink the spread.
 replace the plain mirror and the ``bias_mirror`` row, so it is an architecture change, with
 its own review, for the next revision. The margin stays at 1.4 dB and is listed.
 
+Drawn DOC loop floorplan
+------------------------
+
+The MIM array sits top left, 4 x 4 units with rows ABBA over BAAB, inside a ring of 2 um MIM
+strips whose plates are all tied to ``vss``. Both R_int chains (23 strips of 159.565 um a side,
+interleaved P N N P) and the DAMC loads lie along the bottom. The DAMC pair, the correction
+pair and the tails form a column on the right, with separate wells on ``tail_damc``,
+``tail_corr`` and ``vdd``. Bottom plates reach metal2 lanes beside each array column and top
+plates reach metal5 lanes over it. The P side leaves at the top and the N side at the bottom,
+so no trunk crosses another. Units of one side that meet across the middle of the array share
+their bottom plate, which saves about 1.3 um in each direction. The block is 28,778 um^2
+against the 30,000 um^2 budget (figure ``doc_loop.area_um2`` of ``signoff run
+signoff/doc_loop.toml``).
+
+R_int was ten strips of 367 um a side in the schematic. The drawn chain is 23 strips of
+159.565 um, the same 3670 um in all, and the schematic now lists the same strips. Each strip
+end adds a little, so R_int rises by about 0.3 %.
+
+Overlapping tap rings
+---------------------
+
+We first laid the loads' guard ring over the resistors' ring so that the two shared one
+strip. Each generator cell cuts its own contacts, and the two rows of licon cuts did not line
+up, which gave 448 licon.2 errors in each deck (``signoff run signoff/doc_loop.toml --only
+drc``). The rings now sit 0.27 um apart, at a cost of 0.44 um of height.
+
+Gate pads of the correction pair
+--------------------------------
+
+With L = 0.35 um the generator's gate pads are 0.31 by 0.23 um, which is 0.071 um^2 against
+the 0.083 um^2 metal1 minimum. Unstrapped pads failed m1.6 (26 errors in KLayout, 78 in
+Magic, same run). Every finger group is now strapped on both sides, and the free pads of the
+dummies are lengthened outward.
+
+Metal4 across the middle of the MIM array
+-----------------------------------------
+
+The two middle columns share bottom plates, so we first cut their pitch to 31.72 um. That
+left the metal4 strip of one unit's bottom-plate contact 0.275 um from the next unit's top
+plate, under the 0.3 um rule and the 0.4 um rule for metal4 wider than 3 um (1,266 met4.2 and
+937 met4.5b errors in Magic, 6 in KLayout). The middle pitch is now 31.85 um.
+
+Metal5 slivers at the top-plate vias
+------------------------------------
+
+The metal5 lanes started 0.01 um inside the metal5 enclosure of their first via4. This left
+1.42 um wide pieces against the 1.6 um minimum width (9 m5.1 errors in each deck). The lanes
+now cover their via patches, and every via4 carries a 1.6 um metal5 patch.
+
+Metal3 at the load contacts
+---------------------------
+
+Stacking via1 to via3 on the load pads left 0.14 um^2 of metal3 against the 0.24 um^2 minimum
+(m3.6, 2 errors in KLayout, 6 in Magic). The stacks now carry a 0.5 um square of metal3.
+
+C_MA after extraction
+---------------------
+
+Magic's C extraction counts the metal4-over-metal3 overlap (84 aF/um^2) under every MIM top
+plate on top of the MIM model. This adds about 85 fF per 30 um unit and 0.68 pF per side.
+C_MA reads 15.27 pF extracted against 14.59 pF on the schematic (``signoff sim
+signoff/doc_loop.toml doc_cma --corner tt``), and tau 834 us against 796 us (``doc_block``,
+tt). The top plate lies between the two metals and carries the metal4 net, so we take the
+schematic's tau as the real margin. The tau row is met at tt either way. At ff_cold it is
+605 us extracted and 574 us on the schematic, which is why the row is held at tt, where the
+plan budgets it.
+
+Low-corner MIM bench on the extracted loop
+------------------------------------------
+
+``ac_cap_low`` set every MIM to its low corner with ``alter`` by schematic instance name.
+Extraction renames the devices, so the run failed with "no such device c.xrx.xdoc.xcmp1.c1"
+(``signoff sim signoff/alfrin.toml ac_cap_low --corner ss_cold``). A ``.param`` or
+``alterparam`` on the kit's ``sw_cap_mim_ca`` in the deck does not override the corner's value.
+The bench is now a command that swaps the header's capacitor parameters for the kit's low set
+and keeps the corner's resistors, so every MIM, drawn or not, is at its low corner. It gives
+74.3 kHz at ss_cold with the extracted loop and 78.6 kHz on the schematic, as the old deck did.
+
 Simulator traps
 ---------------
 
@@ -240,5 +320,3 @@ Simulator traps
   each capacitor with ``alter``.
 - Vectors made before an ``op`` are not seen after it, so the headroom bench keeps its worst
   cases in control variables.
-- ``ac_cap_low`` sets every MIM with ``alter`` from its drawn size typed in, so a resized MIM
-  must be changed there too, or the bench keeps the old value without a warning.

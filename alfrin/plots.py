@@ -48,7 +48,7 @@ def eye_diagram(out, bench="eye", rate=400e6):
         axes.plot((time[mask] - begin) / period, value[mask] * 1e3, color="tab:blue", alpha=0.3, lw=0.8)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Eye at {rate / 1e6:.0f} Mb/s, PRBS7, extracted DOC loop, tt: "
+    axes.set_title(f"Eye at {rate / 1e6:.0f} Mb/s, PRBS7, extracted DOC loop, tt\n"
                    f"{figures['height'] * 1e3:.0f} mV, {figures['width_ui']:.2f} UI")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
@@ -62,7 +62,7 @@ def recovery(out):
     axes.plot(time * 1e6, value * 1e3)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("DOC loop recovery after +1 uA of average light, extracted DOC loop, tt")
+    axes.set_title("DOC loop recovery after +1 uA of average light\nextracted DOC loop, tt")
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "doc_step.png", dpi=100)

@@ -3,9 +3,13 @@ Design review
 
 R1 to R10 are the faults found in the plan before any circuit existed, from the requirements
 and the plan alone. S1 to S3 come from a second reading of the plan and the specification.
-Each finding is a concrete failing case. The last column names the run
-that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_cold of
-``signoff run signoff/alfrin.toml``, and every figure is from the schematic.
+C1 to C9 come from the crossings of the specification's ranges and from drawing the DOC loop.
+Each finding is a concrete failing case. The last column names the run that covers it and
+what it gave. "All corners" means tt, ss_hot, ss_cold and ff_cold of ``signoff run
+signoff/alfrin.toml``, run by ``.ci/run`` on 2026-12-20, where every chain bench simulates
+the schematic blocks with the extracted DOC loop. "Crossings" means ``signoff run
+signoff/crossings.toml`` in the same run, and "the Crossings table" the output of ``make
+crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +26,9 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
      - serious
      - ``nfet_01v8_lvt`` TIA input with a pull-up that holds the output below the gate,
        ``pfet_01v8_lvt`` pairs, tails checked at 0, 10 and 20 uA of light.
-     - ``headroom`` rows ``tail_headroom`` (0.32 V worst, ss_cold), ``cascode_margin``,
+     - ``headroom`` rows ``tail_headroom`` (0.28 V worst, ss_cold), ``cascode_margin``,
        ``cascode_saturation`` and ``input_device_saturation``, all corners; ``psrr`` at ss_cold
-       (-9.4 dB).
+       (-8.4 dB).
    * - R2
      - Above the TIA's input pole each TIA passes ripple from its load; the dummy MIM against
        the fixed photodiode converts it, and the limiter amplifies it to about 0 dB at
@@ -32,37 +36,40 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
      - serious
      - RC-filtered ``vdd_tia`` (100 Ohm, 47 pF of MOS capacitance) and a budget of -32 dB for
        the TIA pair at 200 MHz.
-     - ``tia_pair`` row ``tia_pair_ripple`` (-53.5 dB worst, cap high); ``psrr`` prints the gain
+     - ``tia_pair`` row ``tia_pair_ripple`` (-54.3 dB worst, ss_hot); ``psrr`` prints the gain
        at 1, 10, 50, 100 and 200 MHz, all corners.
    * - R3
      - With R_int C_eq = 2 MOhm x 200 pF and T of 150 the mean offset reached 12 to 14.5 mV and
        the offset row failed with the DAMC's spread added.
      - serious
      - tau_eq >= 600 us, T >= 180, DAMC pair large enough for 6 mV at 3 sigma.
-     - ``offset`` (3 sigma bound 7.4 mV, 50 samples); ``doc_block`` rows
-       ``damc_time_constant`` (794 us) and ``damc_offset`` (1.4 mV). The DAMC input sits on the
-       output through R_int with no DC current, so the nominal ``offset`` run is the residual
-       at the DAMC input: 5.3 mV at tt, inside the 6 mV mean.
+     - ``offset`` (3 sigma bound 7.2 mV, 50 samples); ``doc_block`` rows
+       ``damc_time_constant`` (834 us extracted) and ``damc_offset`` (1.4 mV). The DAMC input
+       sits on the output through R_int with no DC current, so the nominal ``offset`` run is
+       the residual at the DAMC input: 5.4 mV at tt (``signoff sim signoff/alfrin.toml offset
+       --corner tt --samples 0``), inside the 6 mV mean.
    * - R4
      - The cutoff peaks at ss_cold, where the four resistor-loaded stages have their most gain.
      - serious
      - Typical f_L set to 45 to 50 kHz through tau_eq.
-     - ``ac`` ``fl_khz`` all corners (45.6 kHz at tt, 62.8 kHz at ss_cold). Extracted DOC loop
-       not yet drawn.
+     - ``ac`` row ``low_cutoff`` with the extracted DOC loop, all corners: 43.4 kHz at tt
+       (``make``), 59.6 kHz worst at ss_cold.
    * - R5
      - One 30 um MIM unit holds 1.8 pF, so four a side halve C_eq, and a ring of full dummy units
        takes the block past its area.
      - serious
      - Eight 30 um units a side, one 4 x 4 common-centroid array, narrow dummy strips.
-     - The schematic has eight units a side. Layout, extraction and area are not built yet and
-       are listed.
+     - ``signoff run signoff/doc_loop.toml``: no DRC error in either deck, an LVS match, an
+       area of 28,778 um^2 (``doc_loop.area_um2``), and C_MA of 15.27 pF per side after
+       extraction (rows ``miller_capacitance_p`` and ``miller_capacitance_n``, tt), 14.59 pF
+       on the schematic.
    * - R6
      - Every gain is a reference current times a poly resistor, so ff_cold loses about 6 dB and
        the chain could end under 90 dBohm.
      - serious
      - Chain near 100 dBohm at tt.
-     - ``ac`` all corners: 102.5 dBohm at tt, 97.9 at ff_cold; ``transimpedance_fast_hot``
-       91.2 dBohm at ff, 100 C, 1.71 V (S1).
+     - ``ac`` all corners: 102.7 dBohm at tt, 98.0 at ff_cold; ``transimpedance_fast_hot``
+       91.4 dBohm at ff, 100 C, 1.71 V (S1, C4).
    * - R7
      - With ``corrp`` and ``corrn`` swapped, ``.op`` still converges and ``ac`` hardly moves; a
        runaway to a rail has no overshoot past its final value.
@@ -77,14 +84,14 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
      - Without a step limit the 60 us power-up run takes hours.
      - moderate
      - 1 ns maximum step in ``powerup``.
-     - ``powerup`` at tt runs in about 25 s and receives 128 bits without error.
+     - ``powerup`` at tt runs in under a minute and receives 128 bits without error.
    * - R9
      - With data running the DOC loop's standing error becomes duty-cycle distortion, and
        ``eye`` starts from an operating point taken with DC light.
      - moderate
      - Residual plus DAMC offset <= 5 mV; a recorded eye after 150 us of PRBS7; duty-cycle
        distortion from the model.
-     - Residual 5.3 mV at tt from the nominal ``offset`` run, plus 1.4 mV of DAMC offset at
+     - Residual 5.4 mV at tt from the nominal ``offset`` run, plus 1.4 mV of DAMC offset at
        3 sigma, misses the 5 mV budget and is listed. The long eye run and the model are not
        built yet and are listed.
    * - R10
@@ -92,14 +99,14 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
        corner spread.
      - serious
      - ``vpd`` is a port of its own, driven from its own source in every bench.
-     - ``psrr`` row ``vpd_ripple``: 18.6 dB worst at ss_cold, where the MIM is 13.6 % above the
+     - ``psrr`` row ``vpd_ripple``: 18.5 dB worst at ss_cold, where the MIM is 13.6 % above the
        photodiode and the chain has its most gain.
    * - S1
      - Low resistors at 100 C and 1.71 V with fast devices: PMOS mobility loss cuts gm by about
        20 %, and the chain could fall to 85 to 87 dBohm.
      - serious
      - The case is a row, and the chain carries about 102 dBohm at tt.
-     - ``transimpedance_fast_hot``: 91.2 dBohm (met, 1.2 dB of margin).
+     - ``transimpedance_fast_hot``: 91.4 dBohm (met, 1.4 dB of margin).
    * - S2
      - With the buffer's loads to ``vss`` the DAMC gates sit near 0.15 V, and a DAMC pair with
        drains at 0.6 V has no VSD left.
@@ -114,4 +121,69 @@ that covers it and what it gave; "all corners" means tt, ss_hot, ss_cold and ff_
      - serious
      - R_int raised to 3.65 MOhm a side.
      - ``ac_cap_low`` row ``low_cutoff_cap_low`` at ss_cold with every MIM at its low corner:
-       78.6 kHz.
+       74.3 kHz with the extracted DOC loop (78.6 kHz on the schematic).
+   * - C1
+     - The crossings were run once by hand, so a later change could break one unseen.
+     - moderate
+     - ``make crossings`` runs each block's shortest bench, the eye and the DOC recovery at six
+       crossings and the low-MIM case, and writes the Crossings table.
+     - The Crossings table: 68 runs, none failed to run, two verdicts missed (C9).
+   * - C2
+     - At ff, 100 C, 1.71 V with high resistors and 20 uA of light the TIA output sits at
+       0.29 V, and the input device is 9.9 mV into triode.
+     - serious
+     - Pull-up from 57 to 90 kOhm, cascode replica feed from 45 to 40 kOhm.
+     - Crossings rows ``input_device_saturation`` (13.0 mV) and ``cascode_margin`` (56.5 mV)
+       at ff_hot_high, ``tail_headroom`` (0.27 V) at ss_cold_low.
+   * - C3
+     - At the same crossing the limiter chain reaches 585 MHz against its 600 MHz row, because
+       cell 3's output carries the buffer's gate capacitance.
+     - moderate
+     - Buffer's crossed capacitors from 12 to 28 fF, the cells' from 16 to 18 fF.
+     - Crossings row ``limiter_bandwidth``: 620.4 MHz worst (ff_hot_low); 669.9 MHz worst over
+       all corners.
+   * - C4
+     - At ff, 100 C, 1.71 V with low resistors the chain keeps only 1.2 dB over the 90 dBohm
+       limit.
+     - moderate
+     - None found within the other rows. Five attempts (larger R_F, a bias that follows 1/R,
+       both together, a diffusion R_F, a wider cell 1) each cost ``vpd_ripple``, a headroom
+       row or ``bias_mirror``; they are in the design notes.
+     - ``transimpedance_fast_hot``: 91.4 dBohm, listed against the 3 dB aim.
+   * - C5
+     - The chain was judged with a schematic DOC loop and estimated wire loads, while the
+       low cutoff, eye and data rows ask for the extracted DOC loop.
+     - serious
+     - The DOC loop is drawn by ``layout/doc_loop.tcl``, extracted with C only, and given its
+       layout in the receiver's configuration.
+     - All corners, every chain row with the extracted DOC loop; ``signoff run
+       signoff/doc_loop.toml`` for DRC, LVS and ``doc_phase_margin`` at every corner.
+   * - C6
+     - The low-MIM bench set each MIM by its schematic instance name, and extraction renames
+       the drawn units, so the run stopped with an error.
+     - moderate
+     - The bench is a command that swaps the header's capacitor parameters for the kit's low
+       set and keeps the corner's resistors.
+     - ``low_cutoff_cap_low``: 74.3 kHz at ss_cold (S3).
+   * - C7
+     - Magic counts metal4 over metal3 under each MIM top plate on top of the MIM model, so
+       C_MA reads about 85 fF a unit high and the extracted time constant is about 5 %
+       optimistic.
+     - minor
+     - The time-constant row is held at tt, where the schematic still gives 796 us against
+       600 us.
+     - ``signoff sim signoff/doc_loop.toml doc_cma --corner tt`` (15.27 pF extracted, 14.59 pF
+       schematic) and ``doc_block`` at tt (834 and 796 us).
+   * - C8
+     - A via left out where R_int meets the DAMC gate leaves the integrator without its
+       resistor, and nothing in the schematic benches would see it.
+     - moderate
+     - The slip is the planted fault ``rint_via_missing``.
+     - ``signoff run signoff/doc_loop.toml``: the fault fails LVS.
+   * - C9
+     - With low passives the DAMC time constant falls below its 600 us budget, which the plan
+       sets at tt.
+     - minor
+     - None. The budget serves the cutoff, which holds at those crossings.
+     - The Crossings table: 510 us at ss_cold_low and 537 us at ss_hot_low, cutoff 47.4 and
+       27.9 kHz; listed.

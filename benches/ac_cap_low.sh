@@ -12,34 +12,22 @@ sed -e 's/parameters_cap_[a-z]*\.spice/parameters_cap_low.spice/' \
 grep -q 'parameters_cap_low\.spice' "$header" || { echo "ac_cap_low: no capacitor parameters in the header" >&2; exit 1; }
 
 # DECK
+# The ac bench itself runs on the swapped header, so both cutoffs are measured alike. Links
+# to the project's folders keep its relative includes and put its waveform in the run folder.
+ln -sfn "$PWD/benches" "$SIGNOFF_DIR/benches"
+ln -sfn "$PWD/cells" "$SIGNOFF_DIR/cells"
 deck="$SIGNOFF_DIR/run.sp"
-cat > "$deck" <<DECK
-* Alfrin low cutoff with every MIM capacitor at its low corner
-.include $header
-.include $SIGNOFF_NETLIST
-.include $PWD/benches/fixture.sp
-Vdd vdd 0 {vdd}
-Ilight vpd pd dc 10u ac 1
-
-.control
-set num_threads=1
-let c_dummy = @c.xrx.xcdum.c1[capacitance] * 1e15
-echo "c_dummy_ff = \$&c_dummy"
-op
-ac dec 40 1k 3G
-let zt = db(v(outp) - v(outn))
-meas ac zt_dbohm find zt at=10e6
-let edge = zt_dbohm - 3
-meas ac fl_hz when zt=edge rise=1
-let fl_khz = fl_hz / 1e3
-echo "fl_khz = \$&fl_khz"
-.endc
-.end
-DECK
+{
+  echo "* Alfrin ac bench with every MIM capacitor at its low corner"
+  echo ".include $header"
+  echo ".include $SIGNOFF_NETLIST"
+  tail -n +2 benches/ac.sp
+} > "$deck"
 
 # RUN
-ngspice -b "$deck" > "$SIGNOFF_DIR/ngspice.log" 2>&1 || { tail -20 "$SIGNOFF_DIR/ngspice.log" >&2; exit 1; }
-if grep -qi '^error' "$SIGNOFF_DIR/ngspice.log"; then grep -i '^error' "$SIGNOFF_DIR/ngspice.log" >&2; exit 1; fi
-grep -E '^(c_dummy_ff|fl_khz) = ' "$SIGNOFF_DIR/ngspice.log" > "$SIGNOFF_DIR/figures.txt" || true
-[ "$(wc -l < "$SIGNOFF_DIR/figures.txt")" -eq 2 ] || { echo "ac_cap_low: figures missing from the run" >&2; exit 1; }
-cat "$SIGNOFF_DIR/figures.txt"
+cd "$SIGNOFF_DIR"
+ngspice -b run.sp > ngspice.log 2>&1 || { tail -20 ngspice.log >&2; exit 1; }
+if grep -qi '^error' ngspice.log; then grep -i '^error' ngspice.log >&2; exit 1; fi
+grep -E '^(zt_dbohm|bw_mhz|fl_khz|peaking_db) = ' ngspice.log > figures.txt || true
+[ "$(wc -l < figures.txt)" -eq 4 ] || { echo "ac_cap_low: figures missing from the run" >&2; exit 1; }
+cat figures.txt

@@ -306,8 +306,9 @@ Low-corner MIM bench on the extracted loop
 Extraction renames the devices, so the run failed with "no such device c.xrx.xdoc.xcmp1.c1"
 (``signoff sim signoff/alfrin.toml ac_cap_low --corner ss_cold``). A ``.param`` or
 ``alterparam`` on the kit's ``sw_cap_mim_ca`` in the deck does not override the corner's value.
-The bench is now a command that swaps the header's capacitor parameters for the kit's low set
-and keeps the corner's resistors, so every MIM, drawn or not, is at its low corner. It gives
+The bench is now a command that swaps the header's capacitor parameters for the kit's low set,
+keeps the corner's resistors and runs the ``ac`` bench itself, so every MIM, drawn or not, is
+at its low corner and both cutoffs are measured alike. It gives
 74.3 kHz at ss_cold with the extracted loop and 78.6 kHz on the schematic, as the old deck did.
 
 Simulator traps

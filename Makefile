@@ -7,7 +7,7 @@ BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup 
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
 LAYOUT := build/layout/doc_loop.gds
 
-.PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings clean
+.PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings datasheet clean
 
 all: typical plots
 
@@ -61,6 +61,13 @@ plots: stimulus
 # Run by hand, outside CI: it rewrites doc/crossings.md and exits non-zero when a bench fails to run.
 crossings: stimulus layout
 	$(PYTHON) -m alfrin.crossings
+
+# DATASHEET
+# Run by hand after 'make signoff': it reads that whole run, refuses one made from other sources,
+# reruns the chain's benches with the schematic DOC loop beside it, and rewrites the generated
+# tables and curves of the datasheet.
+datasheet: layout-plot
+	$(PYTHON) -m alfrin.datasheet
 
 # TESTS AND SIGN-OFF
 test: pytest sizing stimulus signoff pending

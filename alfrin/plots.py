@@ -35,22 +35,26 @@ def transimpedance(out):
     plt.close(figure)
 
 
-def eye_diagram(out, bench="eye", rate=400e6):
-    time, value = read_waveform(run_file(bench, "wave.txt"))
+def draw_eye(axes, time, value, rate, title):
+    """Two-UI traces of bits 8 to 127 of a 128-bit PRBS7 run, folded at the measured eye centre."""
     bits = prbs(7, 128)
     period = 1 / rate
     figures = eye(time, value, bits, period, 2e-9)
     start = 2e-9 + (8 + figures["latency_ui"] + figures["centre_ui"] - 1) * period
-    figure, axes = plt.subplots(figsize=(6, 3.5))
     for index in range(120):
         begin = start + index * period
         mask = (time >= begin) & (time <= begin + 2 * period)
         axes.plot((time[mask] - begin) / period, value[mask] * 1e3, color="tab:blue", alpha=0.3, lw=0.8)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Eye at {rate / 1e6:.0f} Mb/s, PRBS7, extracted DOC loop, tt\n"
-                   f"{figures['height'] * 1e3:.0f} mV, {figures['width_ui']:.2f} UI")
+    axes.set_title(f"{title}\n{figures['height'] * 1e3:.0f} mV, {figures['width_ui']:.2f} UI")
     axes.grid(True, alpha=0.3)
+
+
+def eye_diagram(out, bench="eye", rate=400e6):
+    time, value = read_waveform(run_file(bench, "wave.txt"))
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    draw_eye(axes, time, value, rate, f"Eye at {rate / 1e6:.0f} Mb/s, PRBS7, extracted DOC loop, tt")
     figure.tight_layout()
     figure.savefig(out / f"{bench}.png", dpi=100)
     plt.close(figure)

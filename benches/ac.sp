@@ -6,6 +6,14 @@ Ilight vpd pd dc 10u ac 1
 .control
 set num_threads=1
 op
+let vcm_out = (v(outp) + v(outn)) / 2
+let v_iref = v(iref)
+let v_iin = v(iin)
+let idd_ma = -i(vdd) * 1e3
+echo "vcm_out = $&vcm_out"
+echo "v_iref = $&v_iref"
+echo "v_iin = $&v_iin"
+echo "idd_ma = $&idd_ma"
 ac dec 40 1k 3G
 let zt = db(v(outp) - v(outn))
 set wr_singlescale

@@ -1,0 +1,411 @@
+"""Result tables and curves of the datasheet, from one whole sign-off run of the receiver."""
+
+import argparse
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from alfrin.measure import MeasureError, read_waveform  # noqa: E402
+from alfrin.plots import draw_eye  # noqa: E402
+
+CONFIG = "signoff/alfrin.toml"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+RUN = Path("build/signoff/alfrin")
+SCHEMATIC = Path("build/datasheet/schematic")
+TABLES = Path("doc/datasheet_results.rst")
+IMAGES = Path("doc/img")
+JOBS = 6
+COMMAND = "make datasheet"
+
+# Rows of the specification in datasheet order: name, bench that the schematic side reruns, limit text
+ROWS = (
+    ("transimpedance", "ac", "≥ 90 dBΩ"),
+    ("bandwidth", "ac", "≥ 280 MHz"),
+    ("low_cutoff", "ac", "≤ 100 kHz"),
+    ("noise", "noise", "≤ 250 nA rms"),
+    ("supply_rejection", "psrr", "≤ 0 dB"),
+    ("eye_height", "eye", "≥ 200 mV"),
+    ("eye_width", "eye", "≥ 0.7 UI"),
+    ("data", "eye", "0 bits"),
+    ("tia_stability", "tia_step", "≤ 10 %"),
+    ("doc_stability", "doc_step", "≤ 10 %"),
+    ("offset", "offset", "≤ 20 mV"),
+    ("power", "eye", "≤ 25 mW"),
+    ("data_from_power_up", None, "0 bits"),
+    ("model_low_cutoff", None, "≤ 15 %"),
+    ("supply_rejection_mismatch", None, "≤ 0 dB (stretch)"),
+    ("eye_height_622", None, "> 0 mV (stretch)"),
+    ("eye_width_622", None, "> 0 UI (stretch)"),
+)
+TYPICAL_ONLY = {"offset", "power", "data_from_power_up", "supply_rejection_mismatch"}
+SAMPLED = {"offset"}
+
+# Figures of the model bench, in table order: name, heading
+MODEL_FIGURES = (
+    ("chain_fl_khz", "f_L chain (kHz)"),
+    ("fl_khz", "f_L model (kHz)"),
+    ("fl_error_pct", "error (%)"),
+    ("zt_dbohm", "Zt (dBΩ)"),
+    ("bw_mhz", "BW (MHz)"),
+    ("irn_na", "noise (nA rms)"),
+    ("wander_mv", "wander (mV)"),
+    ("residual_mv", "standing error (mV)"),
+    ("dcd_ps", "DCD (ps)"),
+    ("dcd_ps_per_mv", "DCD per mV (ps)"),
+    ("q_factor", "Q"),
+    ("ber_log10", "log10 BER (Q estimate)"),
+    ("sens_uapp", "sensitivity at 1e-12 (µApp)"),
+    ("iavg_max_ua", "largest average light (µA)"),
+)
+
+# Operating point that the ac bench prints at 10 uA of light: name, heading
+BIAS_FIGURES = (
+    ("vcm_out", "outp, outn common mode (V)"),
+    ("v_iin", "iin (V)"),
+    ("v_iref", "iref (V)"),
+    ("idd_ma", "vdd current (mA)"),
+)
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class DatasheetError(RuntimeError):
+    """A run that the datasheet needs is missing, failed or can't be read."""
+
+
+# RUN FIGURES
+def read_values(path):
+    """Row values of a sign-off run as {row: [(where, value)]}, in file order."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"{path}: no values; run 'make signoff' first")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: not a values table")
+        for record in reader:
+            try:
+                number = float(record["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: row {record['row']} has no number") from None
+            values.setdefault(record["row"], []).append((record["where"], number))
+    return values
+
+
+def at_corner(values, row, corner):
+    """The row's first value at the corner itself, or its worst over a sample set there."""
+    entries = values.get(row, [])
+    plain = [value for where, value in entries if where == corner]
+    if plain:
+        return plain[0]
+    sampled = [value for where, value in entries if where.startswith(corner + ",") or where.startswith(corner + " sample")]
+    if sampled:
+        return max(sampled, key=abs)
+    return None
+
+
+def read_figures(text):
+    """'name = number' lines of a bench's output."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def model_figures(run, corner):
+    folder = Path(run) / "spec" / "model" / corner
+    logs = sorted(folder.glob("*.log")) if folder.is_dir() else []
+    figures = {}
+    for log in logs:
+        figures.update(read_figures(log.read_text(errors="replace")))
+    missing = [name for name, _ in MODEL_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{folder}: model figures missing: {', '.join(missing)}")
+    return figures
+
+
+def check_inputs(run):
+    """The run must be of this tree: every source file it read still has the same hash."""
+    report = json.loads((Path(run) / "report.json").read_text())
+    changed = []
+    for name, digest in report.get("inputs", {}).items():
+        if name.startswith("build/"):
+            continue
+        path = Path(name)
+        if not path.exists() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    if changed:
+        raise DatasheetError(f"the sign-off run read other versions of {', '.join(changed)}; run 'make signoff' again")
+
+
+def bias_figures(run, corner):
+    log = Path(run) / "spec" / "ac" / corner / "run.log"
+    if not log.exists():
+        raise DatasheetError(f"{log}: missing from the sign-off run")
+    figures = read_figures(log.read_text(errors="replace"))
+    missing = [name for name, _ in BIAS_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{log}: operating point missing: {', '.join(missing)}")
+    return figures
+
+
+def verdict(run):
+    path = Path(run) / "report.json"
+    if not path.exists():
+        raise DatasheetError(f"{path}: no report; the sign-off run did not finish")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        raise DatasheetError(f"{path}: unreadable report") from None
+    if not isinstance(report, dict) or not report.get("verdict"):
+        raise DatasheetError(f"{path}: no verdict")
+    return f"SIGNOFF {report['verdict']}"
+
+
+# SCHEMATIC RUNS
+def schematic_run(bench, corner, root=SCHEMATIC):
+    out = root / f"{bench}_{corner}"
+    samples = [] if bench in SAMPLED else ["--samples", "0"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", *samples, "--out", str(out)]
+    process = subprocess.run(command, capture_output=True, text=True)
+    root.mkdir(parents=True, exist_ok=True)
+    (root / f"{bench}_{corner}.txt").write_text(process.stdout + process.stderr)
+    # signoff sim exits 1 for a missed row as well as for a run that failed
+    if process.returncode not in (0, 1) or "not measured" in process.stdout:
+        raise DatasheetError(f"signoff sim {bench} at {corner} --schematic failed; see {root / f'{bench}_{corner}.txt'}")
+    return read_values(out / "spec" / "values.csv")
+
+
+def schematic_values(jobs=JOBS):
+    benches = sorted({bench for row, bench, _ in ROWS if bench})
+    todo = [(bench, corner) for bench in benches for corner in CORNERS
+            if not (bench == "offset" and corner != "tt")]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda pair: schematic_run(*pair), todo))
+    merged = {}
+    for result in results:
+        for row, entries in result.items():
+            merged.setdefault(row, []).extend(entries)
+    return merged
+
+
+# TABLES
+def number(value):
+    if value is None:
+        return "–"
+    if value == 0:
+        return "0"
+    return f"{value:.4g}"
+
+
+def list_table(title, header, rows, widths):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def results_table(extracted, schematic):
+    header = ["Row", "Limit", *CORNERS]
+    rows = []
+    for row, bench, limit in ROWS:
+        cells = []
+        for corner in CORNERS:
+            if row in TYPICAL_ONLY and corner != "tt":
+                cells.append("")
+                continue
+            drawn = number(at_corner(extracted, row, corner))
+            cells.append(f"{number(at_corner(schematic, row, corner))} / {drawn}" if bench else drawn)
+        rows.append([row.replace("_", " "), limit, *cells])
+    return list_table("Rows of the specification: schematic DOC loop / extracted DOC loop", header, rows, [22, 14, 16, 16, 16, 16])
+
+
+def model_table(figures):
+    header = ["Corner", *(heading for _, heading in MODEL_FIGURES)]
+    rows = [[corner, *(number(figures[corner][name]) for name, _ in MODEL_FIGURES)] for corner in CORNERS]
+    return list_table("Behavioural model at each corner, block parameters from the extracted DOC loop", header, rows,
+                      [8] + [6] * len(MODEL_FIGURES))
+
+
+def bias_table(bias):
+    header = ["Corner", *(heading for _, heading in BIAS_FIGURES)]
+    rows = [[corner, *(number(bias[corner][name]) for name, _ in BIAS_FIGURES)] for corner in CORNERS]
+    return list_table("Operating point at 10 µA of light, extracted DOC loop", header, rows, [10, 18, 12, 12, 14])
+
+
+def document(extracted, schematic, figures, bias, run_name):
+    lines = [
+        f".. Generated by ``{COMMAND}`` (``python3 -m alfrin.datasheet``). Edit the generator, not this file.",
+        "",
+        f"Figures of {run_name}.",
+        "",
+        *results_table(extracted, schematic),
+        *bias_table(bias),
+        *model_table(figures),
+    ]
+    return "\n".join(lines)
+
+
+# CURVES
+def corner_file(run, bench, corner, name):
+    path = Path(run) / "spec" / bench / corner / name
+    if not path.exists():
+        raise DatasheetError(f"{path}: missing from the sign-off run")
+    return path
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def transimpedance_curves(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        frequency, zt = read_waveform(corner_file(run, "ac", corner, "ac.txt"))
+        axes.semilogx(frequency, zt, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("Zt (dBΩ)")
+    axes.set_ylim(60, 115)
+    axes.set_title("Differential transimpedance, extracted DOC loop")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "transimpedance_corners.png")
+
+
+def worst_eye(run, values, out):
+    heights = {corner: at_corner(values, "eye_height", corner) for corner in CORNERS}
+    known = {corner: height for corner, height in heights.items() if height is not None}
+    if len(known) != len(CORNERS):
+        raise DatasheetError("eye height missing at a corner")
+    corner = min(known, key=known.get)
+    time, value = read_waveform(corner_file(run, "eye", corner, "wave.txt"))
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    draw_eye(axes, time, value, 400e6, f"Eye at 400 Mb/s, PRBS7, 20 µApp, extracted DOC loop, {corner} (worst)")
+    save(figure, out / "eye_worst.png")
+    return corner
+
+
+def recovery_curves(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        time, value = read_waveform(corner_file(run, "doc_step", corner, "wave.txt"))
+        axes.plot(time * 1e6, value * 1e3, label=corner)
+    axes.set_xlabel("time (µs)")
+    axes.set_ylabel("outp − outn (mV)")
+    axes.set_title("DOC recovery after +1 µA of average light, extracted DOC loop")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "doc_recovery.png")
+
+
+def noise_curves(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        frequency, density = read_waveform(corner_file(run, "noise", corner, "noise.txt"))
+        axes.loglog(frequency, density * 1e12, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/√Hz)")
+    axes.set_title("Input-referred noise density, .noise estimate")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    save(figure, out / "noise_density.png")
+
+
+def rejection_curves(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        frequency, gain = read_waveform(corner_file(run, "psrr", corner, "psrr.txt"))
+        line, = axes.semilogx(frequency, gain, label=f"vdd, {corner}")
+        frequency, gain = read_waveform(corner_file(run, "psrr", corner, "psrr_vpd.txt"))
+        axes.semilogx(frequency, gain, linestyle="--", color=line.get_color(), label=f"vpd, {corner}")
+    axes.axhline(0, color="black", lw=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("ripple to outp − outn (dB)")
+    axes.set_title("Supply rejection, matched devices")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, out / "supply_rejection.png")
+
+
+def offset_histogram(run, out):
+    folder = Path(run) / "spec" / "offset"
+    offsets = []
+    for log in sorted(folder.glob("tt_sample_*/run.log")):
+        figures = read_figures(log.read_text(errors="replace"))
+        if "vos_mv" not in figures:
+            raise DatasheetError(f"{log}: no vos_mv")
+        offsets.append(figures["vos_mv"])
+    if len(offsets) < 2:
+        raise DatasheetError(f"{folder}: no offset samples")
+    offsets = np.array(offsets)
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    axes.hist(offsets, bins=12)
+    axes.set_xlabel("output offset (mV)")
+    axes.set_ylabel("samples")
+    axes.set_title(f"Output offset, {len(offsets)} mismatch samples, tt\n"
+                   f"mean {offsets.mean():.2f} mV, sigma {offsets.std(ddof=1):.2f} mV")
+    axes.grid(True, alpha=0.3)
+    save(figure, out / "offset_histogram.png")
+
+
+# RUN NAME
+def run_name(run):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip()
+    stamp = (Path(run) / "report.json").stat().st_mtime
+    day = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d")
+    return (f"``signoff run {CONFIG}`` ({version or 'signoff'}) on commit {commit or 'unknown'}, {day}, "
+            f"verdict {verdict(run)}, beside ``signoff sim ... --schematic`` runs of the same benches")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet tables and curves from a whole sign-off run")
+    parser.add_argument("--run", default=str(RUN))
+    parser.add_argument("--tables", default=str(TABLES))
+    parser.add_argument("--images", default=str(IMAGES))
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    args = parser.parse_args(argv)
+
+    try:
+        name = run_name(args.run)
+        check_inputs(args.run)
+        extracted = read_values(Path(args.run) / "spec" / "values.csv")
+        figures = {corner: model_figures(args.run, corner) for corner in CORNERS}
+        bias = {corner: bias_figures(args.run, corner) for corner in CORNERS}
+        images = Path(args.images)
+        images.mkdir(parents=True, exist_ok=True)
+        transimpedance_curves(args.run, images)
+        corner = worst_eye(args.run, extracted, images)
+        recovery_curves(args.run, images)
+        noise_curves(args.run, images)
+        rejection_curves(args.run, images)
+        offset_histogram(args.run, images)
+        schematic = schematic_values(args.jobs)
+    except (DatasheetError, MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(args.tables).write_text(document(extracted, schematic, figures, bias, name))
+    print(f"wrote {args.tables} and the curves in {images}; worst eye at {corner}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

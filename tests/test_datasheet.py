@@ -1,0 +1,60 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from alfrin import datasheet
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+
+
+def test_values_by_corner():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert datasheet.at_corner(values, "transimpedance", "tt") == pytest.approx(102.6529)
+    assert datasheet.at_corner(values, "transimpedance", "ff_cold") == pytest.approx(98.034)
+    assert datasheet.at_corner(values, "transimpedance", "ss_hot") is None
+    assert datasheet.at_corner(values, "transimpedance_fast_hot", "ff_cold") is None
+
+
+def test_sampled_row_gives_its_largest_magnitude_in_either_order(tmp_path):
+    values = datasheet.read_values(CASES / "values.csv")
+    assert datasheet.at_corner(values, "offset", "tt") == pytest.approx(-7.2177)
+    values["offset"].reverse()
+    assert datasheet.at_corner(values, "offset", "tt") == pytest.approx(-7.2177)
+
+
+def test_missing_and_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(CASES / "garbled.csv")
+    (tmp_path / "other.csv").write_text("name,value\nx,1\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path / "other.csv")
+
+
+def test_figure_lines():
+    text = "noise tt: irn_na=47.8\nirn_na = 47.8156\nnote = text\nfl_khz = -1.5e+01\n"
+    assert datasheet.read_figures(text) == {"irn_na": 47.8156, "fl_khz": -15.0}
+
+
+def test_model_figures_must_all_be_there(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    lines = [f"{name} = 1.5" for name, _ in datasheet.MODEL_FIGURES]
+    (folder / "run.log").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=datasheet.MODEL_FIGURES[-1][0]):
+        datasheet.model_figures(tmp_path, "tt")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    assert datasheet.model_figures(tmp_path, "tt")["fl_error_pct"] == 1.5
+
+
+def test_run_of_another_tree_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    Path("deck.sp").write_text("* deck\n")
+    digest = "0" * 64
+    Path("run").mkdir()
+    Path("run/report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {"deck.sp": digest}}))
+    with pytest.raises(datasheet.DatasheetError, match="deck.sp"):
+        datasheet.check_inputs("run")
+    assert datasheet.verdict("run") == "SIGNOFF PASS"

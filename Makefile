@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
-BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block
+BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block model
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
 LAYOUT := build/layout/doc_loop.gds
 

@@ -1,0 +1,145 @@
+Behavioural model
+=================
+
+The model is the receiver written as its equations: a linear forward path, a tanh limit at the
+buffer output and the DOC loop closed around both. It lives in ``alfrin/model.py``. The
+``model`` command bench (``alfrin/model_bench.py``) runs its block benches at one corner, builds
+the model from their results, runs the transistor chain's ``ac`` bench beside it and prints both.
+
+Equations
+---------
+
+- The forward path H(s) is the TIA pair's transimpedance times cell 1, cell 2, cell 3 and the
+  buffer. Each of the five is a two-pole section r0 / (1 + a1 s + a2 s^2), fitted in relative
+  error from 1 to 800 MHz.
+- The DOC loop gain is T(s) = T0 / ((1 + s/w_p)(1 + s/w_2)) times the poles of cells 2 and 3
+  and the buffer, which lie between the correction current and the sense nodes.
+  T0 = Y_doc Z_corr, where Y_doc is the DOC loop's transadmittance from the sense difference
+  to the correction current and Z_corr the transimpedance from that current, at cell 1's
+  output, to the sense difference.
+- w_p = 1 / (R_int C_MA (1 + A_d)) is the DAMC pole. The second pole w_2 stands for the spread
+  capacitance of R_int and the DAMC's output pole, and is placed to give the phase lag that the
+  DOC loop shows beyond w_p at 50 kHz (about 5 degrees, w_2 near 500 kHz).
+- The closed loop is Z(s) = H(s) / (1 + T(s)). Its f_L is the first rising point 3 dB under
+  Z(10 MHz), which is how the ``ac`` bench finds the chain's.
+- The limit is y = V_L tanh(x / V_L), where x is the linear output and V_L the buffer's
+  differential peak when it is overdriven.
+- Noise is a density referred to the photocurrent, i_n(f). The output density is
+  i_n(f) |Z(f)|, and ``irn_na`` integrates it from 10 kHz to 400 MHz over |Z(10 MHz)|, as the
+  ``noise`` bench does.
+
+Parameters
+----------
+
+Every parameter comes from a bench run at the same corner through signoff's header and
+netlist, so the DOC loop is the extracted one.
+
+=====================================  ================  ===================================
+Parameter                              Bench             Figure or table
+=====================================  ================  ===================================
+Five forward sections                  ``front_end``     ``front_stages.txt``
+Z_corr                                 ``front_end``     ``zcorr_kohm``
+Correction current per uA of light     ``front_end``     ``icorr_op_ua`` over 10 uA
+Noise density i_n(f)                   ``front_end``     ``front_noise.txt``
+Y_doc at the operating point           ``doc_held``      ``ydoc_ms``
+w_p                                    ``doc_held``      ``fp_hz``
+w_2                                    ``doc_held``      ``ydoc_deg_50khz``
+Static curve and correction range      ``doc_held``      ``doc_static.txt``
+V_L                                    ``limiter_chain`` ``swing_large_mv``
+=====================================  ================  ===================================
+
+``front_end`` is the receiver with its DOC loop opened at the sense inputs. A servo feeds the
+DOC loop the output difference fifty times over at DC and holds it in every AC and noise
+analysis, so the loop settles on the same correction current as in the receiver while each
+stage keeps its real load and the correction pair its real currents. ``doc_held`` drives the
+DOC loop's sense inputs at the buffer's output level and holds its outputs at cell 1's level,
+both taken from ``front_end``, and is biased by the bias block as the receiver is. It finds
+the sense difference at which the loop delivers the correction current that ``front_end``
+needed, and measures Y_doc and the poles there.
+
+``doc_block`` and ``limiter_chain`` do not serve for the loop. ``doc_block`` loads the
+correction outputs with 2 kOhm stand-ins, which take about a quarter of the current from the
+pair's output resistance, and ``limiter_chain`` carries a correction stand-in with the earlier
+250 uA tail and biases every tail about 4 % above the bias block. With them T0 read 228
+against 238 on the chain at tt, and the first pole 191 Hz against 198 Hz.
+
+Long records
+------------
+
+Each record is 32,767 bits of PRBS15 at 400 Mb/s, levels 0 and 20 uA with 100 ps edges,
+32 samples a bit. The forward path is applied once to the periodic pattern by FFT. The DOC loop
+then runs bit by bit: it senses the mean of the limited output over the bit, filters it with
+w_p and w_2, and feeds the correction current back through Z_corr. The loop starts settled on
+the average light, and the third PRBS period is measured.
+
+With data the limit passes only about a tenth of a linear offset to the sense nodes, so the
+loop settles about ten times slower than its small-signal cutoff suggests. The first two
+periods (164 us) are left for it.
+
+========================  ===========================================================================
+Figure                    Meaning
+========================  ===========================================================================
+``wander_mv``             peak to peak of the loop's correction at the linear output before the limit
+``residual_mv``           mean of the limited output, the standing DOC error at the sense nodes
+``residual_dc_mv``        the same with DC light alone
+``dcd_ps``                mean rising-crossing offset less mean falling one; negative when ones widen
+``dcd_ps_per_mv``         change of ``dcd_ps`` per millivolt of standing error added by a DAMC offset
+``sigma_mv``              rms noise at the linear output from 10 kHz to 10 GHz
+``q_factor``              Q-factor estimate from the inner levels before the limit, threshold at zero
+``q_ber_log10``           log10 of 0.5 erfc(Q / sqrt 2), the Q-factor estimate's bit error rate
+``sens_uapp``             peak-to-peak light at 10 uA average where the Q-factor estimate reaches 7.03
+``iavg_max_ua``           average light whose correction current the DOC loop's range still covers
+========================  ===========================================================================
+
+Results
+-------
+
+Figures from ``signoff sim signoff/alfrin.toml model --corner C`` on this tree. One corner takes
+29 s on one thread.
+
+=====================  =======  =======  =======  =======
+Figure                 tt       ss_hot   ss_cold  ff_cold
+=====================  =======  =======  =======  =======
+f_L, model (kHz)       43.49    36.39    59.31    39.76
+f_L, chain (kHz)       43.40    36.40    59.62    39.43
+f_L error (%)          0.20     0.01     0.51     0.85
+Zt, model (dBohm)      102.68   104.25   108.86   98.08
+Zt, chain (dBohm)      102.65   104.21   108.85   98.03
+Bandwidth, model       568.2    475.6    641.2    598.1
+Bandwidth, chain       575.2    492.4    642.6    603.3
+Noise (nA rms)         47.9     52.8     45.2     48.0
+Loop gain T0           238      271      445      155
+Swing (mV pp)          1343     1543     1547     1052
+Wander (mV pp)         96.5     92.9     169.8    63.3
+Residual (mV)          5.23     5.49     5.30     4.85
+Residual, DC (mV)      5.37     5.62     5.61     4.93
+DCD (ps)               -19.5    -20.3    -27.5    -12.9
+DCD per mV (ps)        -3.73    -3.73    -5.47    -2.66
+Q-factor estimate      123.5    127.9    121.1    118.9
+Sensitivity (uApp)     1.23     1.18     1.22     1.31
+Largest light (uA)     26.1     25.6     21.8     29.4
+=====================  =======  =======  =======  =======
+
+Bandwidths are in MHz. The model's DC residual matches the nominal ``offset`` run of the
+chain at tt (5.4 mV).
+
+Standing DOC error
+------------------
+
+The plan budgets the standing DOC error with data, the residual plus the DAMC offset, at 5 mV.
+The residual alone is 4.9 to 5.5 mV, and with the DAMC's 1.38 mV at 3 sigma (row
+``damc_offset``, measured at tt and applied at every corner) it is 6.2 to 6.9 mV, so the
+budget is missed at every corner.
+
+The duty-cycle distortion that it causes is small. Residual and offset together give 16.5 ps
+at ff_cold, 24.7 ps at tt, 25.5 ps at ss_hot and 35.0 ps at ss_cold, that is 0.014 UI at
+worst against the 0.04 UI that the plan allows for 5 mV.
+
+The tanh passes part of a linear offset through its sloped tops, while the real limiter
+flattens harder, so these figures are lower bounds. A hard limit turns the whole standing
+error into timing, 2 UI over the differential swing for each volt, which gives 43 to 59 ps
+(0.024 UI at worst, ff_cold). Both stay well inside the plan's bound.
+
+The transistor ``eye`` bench does not show this distortion (0.8 ps at tt), because it starts
+from the operating point with DC light and runs 320 ns, while the loop needs tens of microseconds with
+data to move its standing error from the linear output onto the crossings.

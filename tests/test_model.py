@@ -112,6 +112,20 @@ def test_cutoffs_follow_the_bench_crossings():
         model.cutoffs(freq, np.full(freq.size, 100.0))
 
 
+def test_cutoffs_take_the_last_fall_and_the_first_rise():
+    freq = np.logspace(3, 9, 241)
+    zt_db = np.full(freq.size, 100.0)
+    # a rise near 3 kHz, a dip and a second rise near 8 kHz
+    zt_db[freq < 3e3] = 90.0
+    zt_db[(freq > 5e3) & (freq < 8e3)] = 95.0
+    # a fall near 20 MHz, a recovery and the last fall near 300 MHz
+    zt_db[(freq > 2e7) & (freq < 5e7)] = 95.0
+    zt_db[freq >= 3e8] = 90.0
+    _, high, low = model.cutoffs(freq, zt_db)
+    assert 3e3 <= low < 3.2e3
+    assert 2.8e8 < high < 3.2e8
+
+
 def test_fit_recovers_a_two_pole_section():
     freq = np.logspace(6, 9.5, 141)
     section = Section(1.8, 1.3e-10, 1.1e-20)

@@ -213,7 +213,7 @@ class Receiver:
     def output_noise(self, band, slope=1.0):
         """rms noise at the linear output over band, from the photocurrent-referred density."""
         low, high = band
-        if low < self.noise_hz[0] or high > self.noise_hz[-1] * (1 + 1e-9):
+        if low < self.noise_hz[0] * (1 - 1e-9) or high > self.noise_hz[-1] * (1 + 1e-9):
             raise ModelError(f"noise density covers {self.noise_hz[0]:.3g} to {self.noise_hz[-1]:.3g} Hz")
         freq = log_grid(low, high)
         density = np.exp(np.interp(np.log(freq), np.log(self.noise_hz), np.log(self.noise_density)))

@@ -95,7 +95,7 @@ Results
 -------
 
 Figures from ``signoff sim signoff/alfrin.toml model --corner C`` on this tree. One corner takes
-29 s on one thread.
+about 30 s on one thread.
 
 =====================  =======  =======  =======  =======
 Figure                 tt       ss_hot   ss_cold  ff_cold

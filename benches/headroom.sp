@@ -15,10 +15,10 @@ foreach light 0 10u 20u
   op
   * TAILS
   let vsd = vector(6)
-  let vsd[0] = v(vdd) - v(xrx.xcell1.tail)
-  let vsd[1] = v(vdd) - v(xrx.xcell2.tail)
-  let vsd[2] = v(vdd) - v(xrx.xcell3.tail)
-  let vsd[3] = v(vdd) - v(xrx.xbuffer.tail)
+  let vsd[0] = v(vdd) - v(xrx.xpath.xcell1.tail)
+  let vsd[1] = v(vdd) - v(xrx.xpath.xcell2.tail)
+  let vsd[2] = v(vdd) - v(xrx.xpath.xcell3.tail)
+  let vsd[3] = v(vdd) - v(xrx.xpath.xbuffer.tail)
   let vsd[4] = v(vdd) - v(xrx.xdoc.tail_damc)
   let vsd[5] = v(vdd) - v(xrx.xdoc.tail_corr)
   let low = vecmin(vsd)
@@ -27,14 +27,14 @@ foreach light 0 10u 20u
   end
   * TIA CASCODES
   let margin = vector(2)
-  let margin[0] = v(xrx.tia_sig) - v(xrx.xtia_sig.mid) - @m.xrx.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[1] = v(xrx.tia_dum) - v(xrx.xtia_dum.mid) - @m.xrx.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[0] = v(xrx.xpath.tia_sig) - v(xrx.xpath.xtia_sig.mid) - @m.xrx.xpath.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.xpath.tia_dum) - v(xrx.xpath.xtia_dum.mid) - @m.xrx.xpath.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let low = vecmin(margin)
   if low < $cascode_worst
     set cascode_worst = "$&low"
   end
-  let margin[0] = v(xrx.xtia_sig.mid) - @m.xrx.xtia_sig.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[1] = v(xrx.xtia_dum.mid) - @m.xrx.xtia_dum.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[0] = v(xrx.xpath.xtia_sig.mid) - @m.xrx.xpath.xtia_sig.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.xpath.xtia_dum.mid) - @m.xrx.xpath.xtia_dum.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let low = vecmin(margin)
   if low < $input_worst
     set input_worst = "$&low"

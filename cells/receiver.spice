@@ -1,4 +1,12 @@
 .subckt receiver iin vpd outp outn iref vdd vss
+Xpath iin vpd outp outn c1p c1n vbp iref vdd vss signal_path
+
+* DC-OFFSET CANCELLATION
+Xdoc outp outn c1p c1n vbp vdd vss doc_loop
+.ends receiver
+
+* Everything but the DOC loop, so that a bench can open the loop at its sense inputs.
+.subckt signal_path iin vpd outp outn c1p c1n vbp iref vdd vss
 
 * SUPPLY AND BIAS
 Xrail vdd vdd_tia vss rail_filter
@@ -17,9 +25,6 @@ Xcell2 c1p c1n c2p c2n vbp vdd vss limiter_cell
 Xcell3 c2p c2n c3p c3n vbp vdd vss limiter_cell
 Xbuffer c3p c3n outp outn vbp vdd vss cml_buffer
 
-* DC-OFFSET CANCELLATION
-Xdoc outp outn c1p c1n vbp vdd vss doc_loop
-
 * WIRE ESTIMATES
 Cw_iin iin vss 5f
 Cw_in_dum in_dum vss 5f
@@ -36,4 +41,4 @@ Cw_outn outn vss 25f
 Cw_vbp vbp vss 40f
 Cw_vcas vcas vss 20f
 Cw_vdd_tia vdd_tia vss 20f
-.ends receiver
+.ends signal_path

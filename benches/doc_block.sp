@@ -84,8 +84,10 @@ let tau_us = tau * 1e6
 let ceq_pf = tau / rint_ohm * 1e12
 let gmc_ms = gmc_s * 1e3
 let rint_mohm = rint_ohm / 1e6
-* Cells 2 and 3 and the buffer give 5.6 from cell 1's output to the sense nodes. The
-* load is the bench resistor at this corner, so the chain's own spread is not included.
+* The 2 kOhm bench load times 5.6 stands for the chain's correction transimpedance, 10.8 kOhm
+* at tt in the model's front_end bench (cell 1's node is nearer 1 kOhm and cells 2 and 3 with
+* the buffer give about 11). The load is the bench resistor at every corner, so the chain's
+* own spread is not included.
 let t_loop = a_d * gmc_s * $rload_value * 5.6
 let fl_khz_est = (1 + t_loop) / (2 * pi * tau) / 1e3
 let loop_mag = mag(icorr_ac / vin) * $rload_value * 5.6

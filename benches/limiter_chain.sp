@@ -51,7 +51,7 @@ vsense vsense 0 0.4
 
 * CORRECTION STAND-IN
 * Sized as the doc_loop correction pair, so cell 1 sees its drain and wire load.
-XMCTAIL ctail vbp vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XMCTAIL ctail vbp vdd_aux vdd_aux sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=23.2 pd=143.1 ps=163.8
 XMCP o1p gcp ctail ctail sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 XMCN o1n gcn ctail ctail sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.48 ps=172.06
 cwcorrp o1p 0 15f

@@ -311,13 +311,86 @@ keeps the corner's resistors and runs the ``ac`` bench itself, so every MIM, dra
 at its low corner and both cutoffs are measured alike. It gives
 74.3 kHz at ss_cold with the extracted loop and 78.6 kHz on the schematic, as the old deck did.
 
+Model loop gain from the block benches
+--------------------------------------
+
+The first model took its loop gain from ``doc_block`` (A_d g_m,c) and from a correction current
+injected in ``limiter_chain``. It gave T0 = 228 and a first pole of 191 Hz at tt, while the
+chain opened at the DOC sense inputs gives T0 = 238 and 198 Hz, so the loop's gain-bandwidth
+came out 8 % low. A first-order loop still put f_L within 0.5 % of the chain, because it also
+left out about 5 degrees of phase lag beyond the first pole (R_int's spread capacitance and the
+DAMC's output pole), which lowers f_L by about as much. The two errors cancelled.
+
+The stand-ins differ from the receiver in three ways:
+
+- ``doc_block`` loads each correction output with 2 kOhm, and the pair's output resistance
+  takes about a quarter of the current there.
+- ``limiter_chain``'s correction stand-in had the earlier 250 uA tail rather than 350 uA, so
+  cell 1 carried 0.67 dB more gain than in the receiver. The stand-in now has the DOC loop's
+  own tail. The bench's worst bandwidth moved from 669.9 to 667.6 MHz (ss_hot) and the first
+  cell's gain loss from 0.09 to 0.28 dB (ff_cold).
+- Both bias their tails from an ideal 20 uA into a PMOS diode, about 4 % above the bias block.
+
+The model now takes the forward path, the correction transimpedance and the correction current
+from ``front_end``, the receiver's signal path with the DOC loop opened at its sense inputs by
+a DC servo. It takes the DOC loop from ``doc_held``, which holds the loop's outputs at cell 1's
+level, uses the bias block and measures at the correction that the light needs. A second pole
+gives the DOC loop's phase lag at 50 kHz. To open the loop without a second copy of the
+receiver's wiring, ``cells/receiver.spice`` was split into ``signal_path`` and the DOC loop.
+
+Model bandwidth from stage fits
+-------------------------------
+
+One pole per stage, fitted from each stage's phase at 500 MHz in ``limiter_chain``, gave 464 MHz
+against the chain's 575 MHz at tt. Cells 1 and 2 peak, so one pole overstates their phase. Two
+poles through two points (10 and 500 MHz) gave 618 MHz at tt and 739 MHz at ss_cold against
+643 MHz, and moved by 10 % with the upper point. ``limiter_chain`` and ``tia_pair`` also carry
+lighter loads than the receiver, with no wire estimates and no extracted DOC loop at cell 1's
+outputs. Each section is now fitted in relative error from 1 to 800 MHz to ``front_end``'s
+stage responses, and the model's bandwidth is within 3.4 % of the chain's at every corner.
+
+DOC loop settling with data
+---------------------------
+
+With data the DOC loop senses a limited output, which passes only about a tenth of a linear
+offset to the sense nodes, so the loop settles about ten times slower than its small-signal
+cutoff suggests. With one PRBS15 period of settling the ss_cold record read -4.5 ps/mV of
+duty-cycle distortion instead of -5.5 ps/mV. Records now run two periods (164 us) before the
+measured one, and a fourth period changes the residual by 0.2 %.
+
+ngspice set-up outside signoff
+------------------------------
+
+The model's decks run by hand without signoff's ``.spiceinit`` (``ngbehavior=hsa``) gave
+102.48 dBohm, 594 MHz and 41.8 kHz at tt, against 102.65 dBohm, 575 MHz and 43.4 kHz under
+``signoff sim``. A command bench inherits ``SPICE_USERINIT_DIR`` and gets the right set-up. A
+deck rerun by hand from a run folder must point ``SPICE_USERINIT_DIR`` at that run's
+``spice/`` folder.
+
+``setplot noise1`` failed in ``front_end``, because the spectrum plot is numbered after the
+earlier analyses of the deck. The deck uses ``setplot previous`` after ``noise``.
+
+One side of C_MA halved
+-----------------------
+
+With four MIM units instead of eight on the N side (the planted fault ``miller_n_half``),
+``doc_block`` still reads a DAMC time constant of 633 us at tt, just over its 600 us row, so
+that row cannot catch the slip. The capacitance rows can, because ``doc_cma`` reads 7.68 pF on
+the N side against 14.5 pF.
+
+Each side now integrates with its own time constant. The -3 dB pole of their mean sits near
+630 us, but above both poles the pair acts like 2/(1/tau_P + 1/tau_N) = 558 us, and the chain's
+cutoff follows the second figure (63.8 kHz at tt and 86.8 kHz at ss_cold, ``signoff sim
+signoff/alfrin.toml ac`` on a patched copy). A model that took f_L from the -3 dB time
+constant alone would read 57.2 kHz at tt, 10 % low.
+
 Simulator traps
 ---------------
 
 - ``res_high_po``'s ``mult`` scales only its mismatch, so parallel resistors are separate
   instances.
 - A MIM must be an ``X`` instance of ``sky130_fd_pr__cap_mim_m3_1``.
-- A ``.param`` in a deck does not override the corner's value: the MIM low-corner bench sets
-  each capacitor with ``alter``.
+- A ``.param`` or ``alterparam`` in a deck does not override the corner's value of a kit
+  parameter, so the MIM low-corner bench swaps the header's parameter files.
 - Vectors made before an ``op`` are not seen after it, so the headroom bench keeps its worst
   cases in control variables.

@@ -3,7 +3,8 @@ Design review
 
 R1 to R10 are the faults found in the plan before any circuit existed, from the requirements
 and the plan alone. S1 to S3 come from a second reading of the plan and the specification.
-C1 to C9 come from the crossings of the specification's ranges and from drawing the DOC loop.
+C1 to C10 come from the crossings of the specification's ranges, from drawing the DOC loop and
+from the behavioural model.
 Each finding is a concrete failing case. The last column names the run that covers it and
 what it gave. "All corners" means tt, ss_hot, ss_cold and ff_cold of ``signoff run
 signoff/alfrin.toml``, run by ``.ci/run`` on 2026-12-20, where every chain bench simulates
@@ -187,3 +188,17 @@ crossings``.
      - None. The budget serves the cutoff, which holds at those crossings.
      - The Crossings table: 510 us at ss_cold_low and 537 us at ss_hot_low, cutoff 47.4 and
        27.9 kHz; listed.
+   * - C10
+     - Four MIM units instead of eight on the N side of C_MA, carried into both the schematic
+       and the layout, pass DRC and LVS. The N side falls to 7.68 pF and the DAMC time
+       constant to 633 us at tt, still over its 600 us row, while the cutoff rises by about
+       46 %, to 63.8 kHz at tt and 86.8 kHz at ss_cold. The model's f_L moves from 43.5 to
+       57.6 kHz at tt and from 59.3 to 78.3 kHz at ss_cold, and its baseline wander from 97 to
+       126 mV. The model carries one DAMC pole, so with unequal sides it reads about 10 % under
+       the chain.
+     - moderate
+     - The slip is the planted fault ``miller_n_half``. Each side's C_MA has a row of its own.
+     - ``signoff run signoff/doc_loop.toml``: the fault fails ``miller_capacitance_n`` (7.68 pF
+       at tt). ``signoff run signoff/alfrin.toml``: it fails ``low_cutoff_cap_low`` (108.0 kHz
+       at ss_cold). Model figures from ``signoff sim signoff/alfrin.toml model`` on a patched
+       copy.

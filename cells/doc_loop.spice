@@ -57,7 +57,7 @@ XMDN drainn gaten tail_damc tail_damc sky130_fd_pr__pfet_01v8 w=600 l=1 nf=24 ad
 XMDT tail_damc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 11 uA, a narrow tail runs above 2.5 uA/um
 * The drains sit near 0.78 V rather than 0.6 V, which buys A_d. The correction tail
 * still keeps 0.37 V of VSD at ss, 0 C and 1.71 V.
-XRLP drainp vss vss sky130_fd_pr__res_high_po_0p35 l=148 ; A_d 13.5
+XRLP drainp vss vss sky130_fd_pr__res_high_po_0p35 l=148 ; A_d 13.7 at tt
 XRLN drainn vss vss sky130_fd_pr__res_high_po_0p35 l=148
 
 * MILLER CAPACITORS

@@ -126,8 +126,9 @@ The only verdicts that still miss are those of the DAMC time constant, which is 
 the typical corner. With low passives R_int C_MA falls by a quarter. On the schematic it read
 482 us at ss_cold_low, 508 us at ss_hot_low and 583 us at ff_hot_low, against 600 us. With the
 extracted DOC loop it reads 510 and 537 us at the first two and meets the budget at the third.
-The cutoff it serves holds there, at 47.4, 27.9 and 19.1 kHz, so these misses are listed and
-not mended.
+The cutoff it serves holds there, at 47.4, 27.9 and 19.1 kHz. The settling time at ff, 100 C,
+1.71 V with low passives bounds a longer time constant from the other side, so these misses
+are listed (see "DAMC time constant at the low-passive crossings").
 
 TIA input device in triode at ff, 100 C, high resistors
 -------------------------------------------------------
@@ -310,6 +311,59 @@ The bench is now a command that swaps the header's capacitor parameters for the 
 keeps the corner's resistors and runs the ``ac`` bench itself, so every MIM, drawn or not, is
 at its low corner and both cutoffs are measured alike. It gives
 74.3 kHz at ss_cold with the extracted loop and 78.6 kHz on the schematic, as the old deck did.
+
+DAMC time constant at the low-passive crossings
+-----------------------------------------------
+
+With low resistors and low MIM, R_int and C_MA fall together, and at ss and 1.71 V the DAMC
+gain falls from 13.7 to 11.3. The time constant reads 484 us at ss, 0 C and 509 us at ss,
+100 C on the schematic (510 and 537 us extracted), against the 600 us that the plan budgets
+at tt. We did not reach 600 us there without losing another row.
+
+The crossing at ff, 100 C, 1.71 V with low passives bounds tau from the other side. Its loop
+gain is the lowest of all, and ``doc_settling`` reads 24.5 us there on the schematic and
+25.8 us extracted, against 30 us. The settling time follows tau/(1 + T). A longer R_int or a
+larger C_MA raises tau by nearly the same factor at every crossing, and the 24 % (18 %
+extracted) that ss_cold_low needs takes that crossing to about 30.4 us. A higher A_d raises
+tau and T together and leaves the settling alone, but A_d is set by the DAMC drain level,
+which is also the correction pair's gate.
+
+Each attempt ran on a copy of the DOC loop schematic, with ``signoff sim --schematic`` at
+the corners and at the crossings that ``make crossings`` adds. Tau is given at tt,
+ss_cold_low and ss_hot_low, where the present loop reads 796, 484 and 509 us.
+
+- DAMC loads from 148 to 190 um. A_d rises to 16.8 at tt and 14.3 at ss_cold_low, and tau
+  reads 965, 600 (599.9) and 619 us. The drains rise by 0.17 V, which leaves
+  ``tail_headroom`` at 0.184 V at ss_cold and 0.244 V at ss_hot against 0.25 V, and
+  ``damc_headroom`` at 0.019 V at ss_hot against 0.1 V. The output offset at 20 uA of light
+  grows from 12.7 to 60.4 mV at ss_hot. The correction tail keeps only 26 mV above its row
+  at ss_cold, which allows about 3 % more load. A 1.5 um long DAMC pair adds no gain
+  (A_d 11.32 at ss_cold_low), because the loads set it.
+- R_int in 27 strips a side instead of 23, the most that fits. Eight more strip rows of
+  0.83 um across the 165.52 um wide block add 1,099 um^2, for about 29,877 um^2 against the
+  30,000 um^2 budget. Tau reads 934, 568 and 598 us, and ``doc_settling`` 28.9 us at
+  ff_hot_low. Scaled from the extracted loop, tau would read about 599 us at ss_cold_low.
+  With 29 strips tau reaches 609 and 642 us, but the block needs about 30,427 um^2 and
+  ``doc_settling`` reads 31.0 us at ff_hot_low.
+- A second MIM (``cap_mim_m3_2``, metal4 to metal5) stacked over each unit. The full 30 um
+  square gives 960 us at ss_cold_low, but ``doc_settling`` reads 31.4 us at ss_hot_low and
+  48.8 us at ff_hot_low. A 30 x 7.3 um stack, sized for 600 us at ss_cold_low, gives 991,
+  600 and 632 us with ``doc_settling`` at 30.5 us at ff_hot_low. A 30 x 10 um stack gives
+  1061, 643 and 677 us with 32.7 us.
+
+The 30 x 10 um stack holds its settling only with more correction gain to match. With the
+correction pair widened from 144 to 240 um, g_m,c rises by 9 % (1.48 to 1.61 mS at tt), and
+``doc_settling`` reads 29.0 us at ff_hot_low on the schematic. Every other row that we ran
+holds, but the transimpedance at ff_hot_low falls from 91.44 to 91.21 dBohm, where the
+margin is already listed, and cell 1's output gains 16 fF. Extracted, C_MA reads 4.7 %
+above the schematic, which would put ff_hot_low at about 30.4 us. The stack also needs
+the array's metal4 and metal5 rewired. The drains' metal5 lanes run over every unit, where
+the second top plate must lie, and that plate must reach the gate. It was not drawn.
+
+Areas here are estimates from strip rows added to the drawn block's bounding box, and the
+extracted figures for 27 strips and for the stack are schematic figures scaled by the
+measured ratios. The row stays at tt, where the plan budgets it, and the two crossings stay
+listed.
 
 Model loop gain from the block benches
 --------------------------------------

@@ -54,20 +54,24 @@ SAMPLED = {"offset"}
 
 # Figures of the model bench, in table order: name, heading
 MODEL_FIGURES = (
-    ("chain_fl_khz", "f_L chain (kHz)"),
-    ("fl_khz", "f_L model (kHz)"),
-    ("fl_error_pct", "error (%)"),
-    ("zt_dbohm", "Zt (dBΩ)"),
-    ("bw_mhz", "BW (MHz)"),
-    ("irn_na", "noise (nA rms)"),
-    ("wander_mv", "wander (mV)"),
-    ("residual_mv", "standing error (mV)"),
-    ("dcd_ps", "DCD (ps)"),
-    ("dcd_ps_per_mv", "DCD per mV (ps)"),
-    ("q_factor", "Q"),
-    ("ber_log10", "log10 BER (Q estimate)"),
-    ("sens_uapp", "sensitivity at 1e-12 (µApp)"),
-    ("iavg_max_ua", "largest average light (µA)"),
+    ("chain_fl_khz", "f_L, transistor chain (kHz)"),
+    ("fl_khz", "f_L, model (kHz)"),
+    ("fl_error_pct", "f_L error (%)"),
+    ("chain_zt_dbohm", "Zt, transistor chain (dBΩ)"),
+    ("zt_dbohm", "Zt, model (dBΩ)"),
+    ("chain_bw_mhz", "bandwidth, transistor chain (MHz)"),
+    ("bw_mhz", "bandwidth, model (MHz)"),
+    ("irn_na", "input noise to 400 MHz (nA rms)"),
+    ("loop_gain", "DOC loop gain T0"),
+    ("swing_mv", "limited swing (mV pp)"),
+    ("wander_mv", "baseline wander, PRBS15 (mV pp)"),
+    ("residual_mv", "standing DOC error with data (mV)"),
+    ("dcd_ps", "duty-cycle distortion (ps)"),
+    ("dcd_ps_per_mv", "distortion per mV of offset (ps)"),
+    ("q_factor", "Q-factor estimate at 20 µApp"),
+    ("q_ber_log10", "log10 BER, Q-factor estimate"),
+    ("sens_uapp", "sensitivity at 1e-12, Q-factor estimate (µApp)"),
+    ("iavg_max_ua", "largest average light held (µA)"),
 )
 
 # Operating point that the ac bench prints at 10 uA of light: name, heading
@@ -129,10 +133,8 @@ def read_figures(text):
 
 def model_figures(run, corner):
     folder = Path(run) / "spec" / "model" / corner
-    logs = sorted(folder.glob("*.log")) if folder.is_dir() else []
-    figures = {}
-    for log in logs:
-        figures.update(read_figures(log.read_text(errors="replace")))
+    log = folder / "command.log"
+    figures = read_figures(log.read_text(errors="replace")) if log.exists() else {}
     missing = [name for name, _ in MODEL_FIGURES if name not in figures]
     if missing:
         raise DatasheetError(f"{folder}: model figures missing: {', '.join(missing)}")
@@ -237,10 +239,9 @@ def results_table(extracted, schematic):
 
 
 def model_table(figures):
-    header = ["Corner", *(heading for _, heading in MODEL_FIGURES)]
-    rows = [[corner, *(number(figures[corner][name]) for name, _ in MODEL_FIGURES)] for corner in CORNERS]
-    return list_table("Behavioural model at each corner, block parameters from the extracted DOC loop", header, rows,
-                      [8] + [6] * len(MODEL_FIGURES))
+    header = ["Figure", *CORNERS]
+    rows = [[heading, *(number(figures[corner][name]) for corner in CORNERS)] for name, heading in MODEL_FIGURES]
+    return list_table("Behavioural model beside the transistor chain, extracted DOC loop", header, rows, [36, 12, 12, 12, 12])
 
 
 def bias_table(bias):

@@ -59,9 +59,8 @@ needed, and measures Y_doc and the poles there.
 
 ``doc_block`` and ``limiter_chain`` do not serve for the loop. ``doc_block`` loads the
 correction outputs with 2 kOhm stand-ins, which take about a quarter of the current from the
-pair's output resistance, and ``limiter_chain`` carries a correction stand-in with the earlier
-250 uA tail and biases every tail about 4 % above the bias block. With them T0 read 228
-against 238 on the chain at tt, and the first pole 191 Hz against 198 Hz.
+pair's output resistance, and both benches bias their tails about 4 % above the bias block.
+With them T0 read 228 against 238 on the chain at tt, and the first pole 191 Hz against 198 Hz.
 
 Long records
 ------------
@@ -94,52 +93,5 @@ Figure                    Meaning
 Results
 -------
 
-Figures from ``signoff sim signoff/alfrin.toml model --corner C`` on this tree. One corner takes
-about 30 s on one thread.
-
-=====================  =======  =======  =======  =======
-Figure                 tt       ss_hot   ss_cold  ff_cold
-=====================  =======  =======  =======  =======
-f_L, model (kHz)       43.49    36.39    59.31    39.76
-f_L, chain (kHz)       43.40    36.40    59.62    39.43
-f_L error (%)          0.20     0.01     0.51     0.85
-Zt, model (dBohm)      102.68   104.25   108.86   98.08
-Zt, chain (dBohm)      102.65   104.21   108.85   98.03
-Bandwidth, model       568.2    475.6    641.2    598.1
-Bandwidth, chain       575.2    492.4    642.6    603.3
-Noise (nA rms)         47.9     52.8     45.2     48.0
-Loop gain T0           238      271      445      155
-Swing (mV pp)          1343     1543     1547     1052
-Wander (mV pp)         96.5     92.9     169.8    63.3
-Residual (mV)          5.23     5.49     5.30     4.85
-Residual, DC (mV)      5.37     5.62     5.61     4.93
-DCD (ps)               -19.5    -20.3    -27.5    -12.9
-DCD per mV (ps)        -3.73    -3.73    -5.47    -2.66
-Q-factor estimate      123.5    127.9    121.1    118.9
-Sensitivity (uApp)     1.23     1.18     1.22     1.31
-Largest light (uA)     26.1     25.6     21.8     29.4
-=====================  =======  =======  =======  =======
-
-Bandwidths are in MHz. The model's DC residual matches the nominal ``offset`` run of the
-chain at tt (5.4 mV).
-
-Standing DOC error
-------------------
-
-The plan budgets the standing DOC error with data, the residual plus the DAMC offset, at 5 mV.
-The residual alone is 4.9 to 5.5 mV, and with the DAMC's 1.38 mV at 3 sigma (row
-``damc_offset``, measured at tt and applied at every corner) it is 6.2 to 6.9 mV, so the
-budget is missed at every corner.
-
-The duty-cycle distortion that it causes is small. Residual and offset together give 16.5 ps
-at ff_cold, 24.7 ps at tt, 25.5 ps at ss_hot and 35.0 ps at ss_cold, that is 0.014 UI at
-worst against the 0.04 UI that the plan allows for 5 mV.
-
-The tanh passes part of a linear offset through its sloped tops, while the real limiter
-flattens harder, so these figures are lower bounds. A hard limit turns the whole standing
-error into timing, 2 UI over the differential swing for each volt, which gives 43 to 59 ps
-(0.024 UI at worst, ff_cold). Both stay well inside the plan's bound.
-
-The transistor ``eye`` bench does not show this distortion (0.8 ps at tt), because it starts
-from the operating point with DC light and runs 320 ns, while the loop needs tens of microseconds with
-data to move its standing error from the linear output onto the crossings.
+The model's figures at every corner, beside the chain's, are in the datasheet's model table,
+from the same whole sign-off run as its other results.

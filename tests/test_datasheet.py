@@ -42,10 +42,10 @@ def test_model_figures_must_all_be_there(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     lines = [f"{name} = 1.5" for name, _ in datasheet.MODEL_FIGURES]
-    (folder / "run.log").write_text("\n".join(lines[:-1]) + "\n")
+    (folder / "command.log").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(datasheet.DatasheetError, match=datasheet.MODEL_FIGURES[-1][0]):
         datasheet.model_figures(tmp_path, "tt")
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
     assert datasheet.model_figures(tmp_path, "tt")["fl_error_pct"] == 1.5
 
 

@@ -4,10 +4,11 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block
-STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp
+STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
+            build/stimulus/prbs7_400_long.sp
 LAYOUT := build/layout/doc_loop.gds
 
-.PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings clean
+.PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings eye-after-data clean
 
 all: typical plots
 
@@ -22,6 +23,10 @@ build/stimulus/prbs7_622.sp: alfrin/prbs.py
 
 build/stimulus/prbs7_400_late.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_late --rate 400e6 --start 60e-6
+
+# 473 periods of PRBS7 (150.18 us), then the 128 bits that the eye measures
+build/stimulus/prbs7_400_long.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_long --rate 400e6 --start 2e-9 --bits 60199
 
 # LAYOUT
 layout: $(LAYOUT)
@@ -61,6 +66,13 @@ plots: stimulus
 # Run by hand, outside CI: it rewrites doc/crossings.md and exits non-zero when a bench fails to run.
 crossings: stimulus layout
 	$(PYTHON) -m alfrin.crossings
+
+# LONG RUNS
+# Run by hand, outside CI: each corner of the eye after data takes about half an hour on one
+# thread. It rewrites doc/long_runs.md, runs the model bench too once signoff/alfrin.toml has
+# one, and exits non-zero when a run fails.
+eye-after-data: stimulus layout
+	$(PYTHON) -m alfrin.long_runs
 
 # TESTS AND SIGN-OFF
 test: pytest sizing stimulus signoff pending

@@ -12,6 +12,7 @@ from alfrin.prbs import prbs
 
 PHASES = 256         # eye phases per unit interval, 10 ps at 400 Mb/s
 MAX_LATENCY_UI = 3
+FIRST_BIT = 8        # bits before it are left to the bench's start
 
 
 class MeasureError(ValueError):
@@ -47,7 +48,7 @@ def read_waveform(path):
 
 
 # EYE
-def eye(time, value, bits, bit_period, start, first=8, last=None):
+def eye(time, value, bits, bit_period, start, first=FIRST_BIT, last=None):
     """Eye height, width at zero and errors for bits first..last sent from start.
 
     The latency is the shift within MAX_LATENCY_UI that best correlates the waveform
@@ -113,19 +114,38 @@ def longest_circular_run(flags):
     return min(best, len(flags)), best_start % len(flags)
 
 
-def widest_crossing_gap(time, value, origin, first, last, bit_period):
-    """Largest span of the unit interval that no zero crossing of bits first..last falls in."""
-    begin, end = origin + first * bit_period, origin + (last + 1) * bit_period
+def zero_crossings(time, value, begin, end):
+    """Times of the zero crossings between begin and end, and whether each one rises."""
     mask = (time >= begin) & (time <= end)
     window_time, window = time[mask], value[mask]
     crossing = np.nonzero(np.diff(np.signbit(window)))[0]
-    if crossing.size == 0:
-        return 1.0
     left, right = window[crossing], window[crossing + 1]
     at = window_time[crossing] + left / (left - right) * (window_time[crossing + 1] - window_time[crossing])
+    return at, np.signbit(left)
+
+
+def widest_crossing_gap(time, value, origin, first, last, bit_period):
+    """Largest span of the unit interval that no zero crossing of bits first..last falls in."""
+    at, _ = zero_crossings(time, value, origin + first * bit_period, origin + (last + 1) * bit_period)
+    if at.size == 0:
+        return 1.0
     phases = np.sort(((at - origin) / bit_period) % 1.0)
     gaps = np.diff(np.concatenate([phases, [phases[0] + 1.0]]))
     return float(gaps.max())
+
+
+def duty_cycle_distortion(time, value, origin, first, last, bit_period):
+    """Mean falling crossing less mean rising crossing of bits first..last, in seconds.
+
+    A one lasts a bit period plus this. Each mean is taken on the unit circle, so that
+    crossings gathered around the end of the unit interval average to the right place.
+    """
+    at, rising = zero_crossings(time, value, origin + first * bit_period, origin + (last + 1) * bit_period)
+    if rising.all() or not rising.any():
+        raise MeasureError("duty cycle needs rising and falling crossings")
+    angle = np.exp(2j * np.pi * (at - origin) / bit_period)
+    turn = np.angle(np.mean(angle[~rising]) / np.mean(angle[rising])) / (2 * np.pi)
+    return float(turn * bit_period)
 
 
 # STEPS
@@ -209,6 +229,7 @@ def main(argv=None):
     parser.add_argument("--jump-window", type=float, default=200e-9)
     parser.add_argument("--least-jump", type=float, default=0.0, help="volts; a smaller first jump reads 100 %%")
     parser.add_argument("--scale", type=float, default=1e3, help="eye height unit per volt")
+    parser.add_argument("--duty", action="store_true", help="also print dcd_ps")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
 
@@ -220,6 +241,11 @@ def main(argv=None):
         print(f"{args.prefix}width_ui = {figures['width_ui']:.4g}")
         print(f"{args.prefix}errors = {figures['errors']}")
         print(f"{args.prefix}latency_ui = {figures['latency_ui']:.4g}")
+        if args.duty:
+            bit_period = 1 / args.rate
+            origin = args.start + figures["latency_ui"] * bit_period
+            dcd = duty_cycle_distortion(time, value, origin, FIRST_BIT, args.bits - 1, bit_period)
+            print(f"{args.prefix}dcd_ps = {dcd * 1e12:.4g}")
     else:
         if args.t_step is None:
             raise MeasureError("--t-step is needed")

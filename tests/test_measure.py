@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from alfrin.measure import (MeasureError, eye, read_waveform, recovery_overshoot_pct,
+from alfrin.measure import (MeasureError, duty_cycle_distortion, eye, main, read_waveform, recovery_overshoot_pct,
                             settle_time, step_overshoot_pct)
 from alfrin.prbs import prbs
 
@@ -13,8 +13,9 @@ START = 2e-9
 BITS = prbs(7, 128)
 
 
-def nrz(bits, one=0.3, zero=-0.3, latency_ui=1.3, ramp_ui=0.2, jitter_ui=0.0, levels=None):
-    """A received NRZ wave: linear edges, edge k moved by +-jitter_ui alternately."""
+def nrz(bits, one=0.3, zero=-0.3, latency_ui=1.3, ramp_ui=0.2, jitter_ui=0.0, levels=None, duty_ui=0.0):
+    """A received NRZ wave: linear edges, edge k moved by +-jitter_ui alternately, and
+    rising edges duty_ui / 2 early and falling ones as late."""
     time = np.linspace(0, START + (len(bits) + 6) * UI, 40000)
     value = np.full_like(time, zero if bits[0] == 0 else one)
     targets = levels if levels is not None else [one if bit else zero for bit in bits]
@@ -24,6 +25,7 @@ def nrz(bits, one=0.3, zero=-0.3, latency_ui=1.3, ramp_ui=0.2, jitter_ui=0.0, le
         if targets[index] == previous:
             continue
         shift = jitter_ui if index % 2 else -jitter_ui
+        shift += duty_ui / 2 * (-1 if targets[index] > previous else 1)
         centre = START + (index + latency_ui + shift) * UI
         ramp = np.clip((time - centre) / (ramp_ui * UI) + 0.5, 0, 1)
         value = np.where(time >= centre - ramp_ui * UI / 2, previous + (targets[index] - previous) * ramp, value)
@@ -91,6 +93,41 @@ def test_flipped_bits_are_errors():
     figures = eye(time, value, BITS, UI, START)
     assert figures["errors"] == 3
     assert figures["height"] < 0
+
+
+@pytest.mark.parametrize("duty_ui", [0.08, -0.05, 0.0])
+def test_duty_cycle_distortion_known_shift(duty_ui):
+    time, value = nrz(BITS, ramp_ui=0.1, duty_ui=duty_ui)
+    dcd = duty_cycle_distortion(time, value, START + 1.3 * UI, 8, 127, UI)
+    assert dcd == pytest.approx(duty_ui * UI, abs=0.002 * UI)
+
+
+def test_duty_cycle_distortion_across_the_end_of_the_interval():
+    # rising crossings fall just before the bit boundary and falling ones just after it
+    time, value = nrz(BITS, latency_ui=1.0, ramp_ui=0.1, duty_ui=0.1)
+    dcd = duty_cycle_distortion(time, value, START + UI, 8, 127, UI)
+    assert dcd == pytest.approx(0.1 * UI, abs=0.002 * UI)
+
+
+def test_duty_cycle_distortion_of_an_inverted_output_changes_sign():
+    time, value = nrz(BITS, ramp_ui=0.1, duty_ui=0.08)
+    assert duty_cycle_distortion(time, -value, START + 1.3 * UI, 8, 127, UI) == pytest.approx(-0.08 * UI, abs=0.002 * UI)
+
+
+def test_eye_prints_duty_cycle_distortion_when_asked(tmp_path, capsys):
+    time, value = nrz(BITS, ramp_ui=0.1, duty_ui=0.04)
+    wave = tmp_path / "wave.txt"
+    np.savetxt(wave, np.column_stack([time, value]))
+    main(["eye", str(wave), "--rate", "400e6", "--start", str(START), "--duty"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dcd_ps"]) == pytest.approx(100, abs=1)
+    assert int(printed["errors"]) == 0
+
+
+def test_duty_cycle_distortion_without_crossings_fails():
+    time = np.linspace(0, START + 140 * UI, 5000)
+    with pytest.raises(MeasureError, match="rising and falling"):
+        duty_cycle_distortion(time, np.full_like(time, 0.3), START, 8, 127, UI)
 
 
 def test_short_record_fails():

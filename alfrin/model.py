@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from alfrin import measure
 from alfrin.prbs import prbs
 
 AVERAGE_LIGHT = 10e-6           # A, the front_end bench's photocurrent
@@ -361,31 +362,14 @@ def wander(correction):
     return float(correction.max() - correction.min())
 
 
-def crossings(values, sample_period):
-    """Zero crossings of a periodic waveform: times and whether each one rises."""
-    values = np.asarray(values, dtype=float).ravel()
-    following = np.roll(values, -1)
-    index = np.nonzero(np.signbit(values) != np.signbit(following))[0]
-    if index.size == 0:
-        raise ModelError("the waveform never crosses zero")
-    left, right = values[index], following[index]
-    times = (index + left / (left - right)) * sample_period
-    return times, right > left
-
-
 def duty_cycle_distortion(values, samples, bit_period):
-    """Mean rising-edge offset less mean falling-edge offset from the bit grid, in seconds.
-
-    Offsets are taken around the circular mean of every crossing's phase, so a latency
-    shared by both edges drops out and a positive figure means late rising edges.
-    """
-    times, rising = crossings(values, bit_period / samples)
-    if rising.all() or not rising.any():
-        raise ModelError("both edges are needed")
-    phase = 2 * math.pi * (times % bit_period) / bit_period
-    centre = math.atan2(np.sin(phase).mean(), np.cos(phase).mean())
-    offset = (np.angle(np.exp(1j * (phase - centre)))) / (2 * math.pi) * bit_period
-    return float(offset[rising].mean() - offset[~rising].mean())
+    """Mean falling crossing less mean rising crossing of a record, in seconds; a one lasts a bit period plus this."""
+    values = np.asarray(values, dtype=float).ravel()
+    time = (np.arange(values.size) + 0.5) * bit_period / samples
+    try:
+        return measure.duty_cycle_distortion(time, values, 0.0, 0, values.size // samples - 1, bit_period)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def eye_q(linear, bits, sigma):

@@ -14,7 +14,7 @@ BENCHES = Path("benches")
 # wander_mv          correction's peak to peak at the linear output before the limit
 # residual_mv        mean of the limited output with data, the standing error at the sense nodes
 # residual_dc_mv     the same with DC light alone
-# dcd_ps             mean rising-crossing offset less mean falling one; negative when the ones widen
+# dcd_ps             mean falling crossing less mean rising one, so a one lasts a bit period plus this
 # dcd_ps_per_mv      its change per millivolt of standing error added by a DAMC offset
 # sigma_mv           rms noise at the linear output, 10 kHz to 10 GHz
 # q_factor           Q-factor estimate from the eye's inner levels before the limit and sigma_mv

@@ -81,7 +81,7 @@ Figure                    Meaning
 ``wander_mv``             peak to peak of the loop's correction at the linear output before the limit
 ``residual_mv``           mean of the limited output, the standing DOC error at the sense nodes
 ``residual_dc_mv``        the same with DC light alone
-``dcd_ps``                mean rising-crossing offset less mean falling one; negative when ones widen
+``dcd_ps``                mean falling crossing less mean rising one; a one lasts a bit period plus this
 ``dcd_ps_per_mv``         change of ``dcd_ps`` per millivolt of standing error added by a DAMC offset
 ``sigma_mv``              rms noise at the linear output from 10 kHz to 10 GHz
 ``q_factor``              Q-factor estimate from the inner levels before the limit, threshold at zero

@@ -164,9 +164,9 @@ def nrz(bits, samples, rise_shift, fall_shift, latency=0.37, ramp_ui=0.3):
 def test_duty_cycle_distortion_known_edges(rise, fall):
     bits = prbs(7, 127)
     value = nrz(bits, 200, rise, fall)
-    assert model.duty_cycle_distortion(value, 200, UI) == pytest.approx((rise - fall) * UI, abs=0.2e-12)
+    assert model.duty_cycle_distortion(value, 200, UI) == pytest.approx((fall - rise) * UI, abs=0.2e-12)
     # inverting the wave swaps the edges, which turns the sign
-    assert model.duty_cycle_distortion(-value, 200, UI) == pytest.approx((fall - rise) * UI, abs=0.2e-12)
+    assert model.duty_cycle_distortion(-value, 200, UI) == pytest.approx((rise - fall) * UI, abs=0.2e-12)
 
 
 def test_duty_cycle_distortion_needs_crossings():
@@ -230,7 +230,7 @@ def test_record_standing_error_and_its_duty_cycle_distortion():
     per_volt = (model.duty_cycle_distortion(shifted.limited, 32, UI)
                 - model.duty_cycle_distortion(base.limited, 32, UI)) / added
     swing = np.abs(base.limited).max()
-    assert -2 * UI / swing < per_volt < -0.2 * UI / swing
+    assert 0.2 * UI / swing < per_volt < 2 * UI / swing
 
 
 # BLOCK RESULTS

@@ -15,6 +15,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from alfrin.measure import MeasureError, read_waveform  # noqa: E402
@@ -29,25 +30,26 @@ IMAGES = Path("doc/img")
 JOBS = 6
 COMMAND = "make datasheet"
 
-# Rows of the specification in datasheet order: name, bench that the schematic side reruns, limit text
+# Rows of the specification in datasheet order: name, bench that the schematic side reruns, limit
+# text, and how the worst of a sample set is picked
 ROWS = (
-    ("transimpedance", "ac", "≥ 90 dBΩ"),
-    ("bandwidth", "ac", "≥ 280 MHz"),
-    ("low_cutoff", "ac", "≤ 100 kHz"),
-    ("noise", "noise", "≤ 250 nA rms"),
-    ("supply_rejection", "psrr", "≤ 0 dB"),
-    ("eye_height", "eye", "≥ 200 mV"),
-    ("eye_width", "eye", "≥ 0.7 UI"),
-    ("data", "eye", "0 bits"),
-    ("tia_stability", "tia_step", "≤ 10 %"),
-    ("doc_stability", "doc_step", "≤ 10 %"),
-    ("offset", "offset", "≤ 20 mV"),
-    ("power", "eye", "≤ 25 mW"),
-    ("data_from_power_up", None, "0 bits"),
-    ("model_low_cutoff", None, "≤ 15 %"),
-    ("supply_rejection_mismatch", None, "≤ 0 dB (stretch)"),
-    ("eye_height_622", None, "> 0 mV (stretch)"),
-    ("eye_width_622", None, "> 0 UI (stretch)"),
+    ("transimpedance", "ac", "≥ 90 dBΩ", min),
+    ("bandwidth", "ac", "≥ 280 MHz", min),
+    ("low_cutoff", "ac", "≤ 100 kHz", max),
+    ("noise", "noise", "≤ 250 nA rms", max),
+    ("supply_rejection", "psrr", "≤ 0 dB", max),
+    ("eye_height", "eye", "≥ 200 mV", min),
+    ("eye_width", "eye", "≥ 0.7 UI", min),
+    ("data", "eye", "0 bits", max),
+    ("tia_stability", "tia_step", "≤ 10 %", max),
+    ("doc_stability", "doc_step", "≤ 10 %", max),
+    ("offset", "offset", "within ±20 mV", lambda values: max(values, key=abs)),
+    ("power", "eye", "≤ 25 mW", max),
+    ("data_from_power_up", None, "0 bits", max),
+    ("model_low_cutoff", None, "≤ 15 %", max),
+    ("supply_rejection_mismatch", None, "≤ 0 dB (stretch)", max),
+    ("eye_height_622", None, "> 0 mV (stretch)", min),
+    ("eye_width_622", None, "> 0 UI (stretch)", min),
 )
 TYPICAL_ONLY = {"offset", "power", "data_from_power_up", "supply_rejection_mismatch"}
 SAMPLED = {"offset"}
@@ -109,15 +111,15 @@ def read_values(path):
     return values
 
 
-def at_corner(values, row, corner):
-    """The row's first value at the corner itself, or its worst over a sample set there."""
+def at_corner(values, row, corner, worst=max):
+    """The row's first value at the corner itself, or the worst of a sample set there."""
     entries = values.get(row, [])
     plain = [value for where, value in entries if where == corner]
     if plain:
         return plain[0]
     sampled = [value for where, value in entries if where.startswith(corner + ",") or where.startswith(corner + " sample")]
     if sampled:
-        return max(sampled, key=abs)
+        return worst(sampled)
     return None
 
 
@@ -194,7 +196,7 @@ def schematic_run(bench, corner, root=SCHEMATIC):
 
 
 def schematic_values(jobs=JOBS):
-    benches = sorted({bench for row, bench, _ in ROWS if bench})
+    benches = sorted({bench for row, bench, _, _ in ROWS if bench})
     todo = [(bench, corner) for bench in benches for corner in CORNERS
             if not (bench == "offset" and corner != "tt")]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -212,7 +214,8 @@ def number(value):
         return "–"
     if value == 0:
         return "0"
-    return f"{value:.4g}"
+    text = f"{value:#.4g}"
+    return text[:-1] if text.endswith(".") else text
 
 
 def list_table(title, header, rows, widths):
@@ -226,14 +229,14 @@ def list_table(title, header, rows, widths):
 def results_table(extracted, schematic):
     header = ["Row", "Limit", *CORNERS]
     rows = []
-    for row, bench, limit in ROWS:
+    for row, bench, limit, worst in ROWS:
         cells = []
         for corner in CORNERS:
             if row in TYPICAL_ONLY and corner != "tt":
                 cells.append("")
                 continue
-            drawn = number(at_corner(extracted, row, corner))
-            cells.append(f"{number(at_corner(schematic, row, corner))} / {drawn}" if bench else drawn)
+            drawn = number(at_corner(extracted, row, corner, worst))
+            cells.append(f"{number(at_corner(schematic, row, corner, worst))} / {drawn}" if bench else drawn)
         rows.append([row.replace("_", " "), limit, *cells])
     return list_table("Rows of the specification: schematic DOC loop / extracted DOC loop", header, rows, [22, 14, 16, 16, 16, 16])
 
@@ -324,6 +327,9 @@ def noise_curves(run, out):
         axes.loglog(frequency, density * 1e12, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (pA/√Hz)")
+    axes.set_yticks([1, 2, 5, 10, 20, 50])
+    axes.yaxis.set_major_formatter(ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_title("Input-referred noise density, .noise estimate")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)

@@ -152,7 +152,22 @@ Operating conditions
 Results
 -------
 
-RESULTS_TEXT
+The table below gives every row of the specification at each corner. Each cell holds two
+figures: the chain with the schematic DOC loop (``signoff sim ... --schematic``) and the chain
+with the extracted DOC loop (the whole ``signoff run signoff/alfrin.toml``). Rows at tt alone
+are the mismatch, power and power-up rows. Every binding row is met at every corner, and the
+run's last line reads SIGNOFF PASS. The extracted C_MA is about 5 % above the schematic's, so
+the extracted loop has a slightly lower cutoff. The bandwidth falls by about 5 % with the
+extracted loop, because its correction pair and wiring load cell 1's outputs.
+
+Noise is an estimate from ``.noise``, the output noise integrated to 400 MHz over the 10 MHz
+transimpedance. Supply rejection is the largest gain from ``vdd`` ripple to the differential
+output from 1 to 200 MHz with matched devices. The offset row is mean plus and minus three
+sigma of 50 mismatch samples.
+
+The behavioural model (its equations are in the model note) takes its parameters from block
+benches at each corner and runs beside the transistor chain's own ``ac`` bench. It agrees with
+the chain on the low cutoff within 1 % at every corner, against 15 % allowed.
 
 .. include:: datasheet_results.rst
 
@@ -176,12 +191,50 @@ The curves come from the same whole run, drawn by ``make datasheet``.
 Long records
 ------------
 
-LONG_TEXT
+The model runs PRBS15 records (32,767 bits at 400 Mb/s, 20 µApp on 10 µA of average light)
+with the DOC loop closed around the limiter, after two periods of settling. Its figures are in
+the model table above:
+
+- Baseline wander is the peak-to-peak of the loop's correction at the linear output, before
+  the limit. It is 6 to 11 % of the limited swing.
+- The standing DOC error with data is 4.9 to 5.5 mV. With the DAMC offset at 3 sigma
+  (1.4 mV at tt) it reaches 6.2 to 6.9 mV, over the 5 mV that the plan budgeted for it. The
+  duty-cycle distortion it causes is 16.5 to 35.0 ps (0.014 UI), and at most 59 ps with a
+  hard limit, against the 0.04 UI (100 ps) that the 5 mV stood for.
+- The bit error rate is a Q-factor estimate from the eye's inner levels before the limit and
+  the rms output noise. At 20 µApp the Q factor is above 100, and the estimate reaches 1e-12
+  at about 1.2 to 1.3 µApp of input.
+- The DOC loop holds an average photocurrent of at least 21.8 µA (ss_cold) before its
+  correction range runs out.
+
+The transistor chain with the extracted DOC loop was also run through 150 µs of PRBS7 before
+the eye was measured (``make eye-after-data``, the Eye after a long data record table). The
+eye, errors and duty-cycle distortion there agree with the short ``eye`` runs.
 
 Planted faults
 --------------
 
-FAULT_TEXT
+Each planted fault is a patch applied by ``signoff run`` to a copy of the tree. Every one is
+caught in the run that produced the figures above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``doc_polarity``
+     - The DOC loop's correction outputs swapped, so the loop feeds back positively.
+     - ``doc_stability`` in ``signoff/alfrin.toml``: the output runs to a rail after the step.
+   * - ``miller_n_half``
+     - Four MIM units instead of eight on the N side of C_MA, in schematic and layout alike.
+       It moves the model's f_L from 43.5 to 57.6 kHz at tt.
+     - ``miller_capacitance_n`` in ``signoff/doc_loop.toml`` (7.68 pF against 14.5 pF) and
+       ``low_cutoff_cap_low`` in ``signoff/alfrin.toml`` (108.0 kHz against 100 kHz).
+   * - ``rint_via_missing``
+     - The via between the last P strip of R_int and the DAMC gate left out of the layout.
+     - LVS in ``signoff/doc_loop.toml``.
 
 Layout
 ------

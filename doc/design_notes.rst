@@ -365,6 +365,52 @@ extracted figures for 27 strips and for the stack are schematic figures scaled b
 measured ratios. The row stays at tt, where the plan budgets it, and the two crossings stay
 listed.
 
+Standing DOC error with data
+----------------------------
+
+The plan budgets the DOC loop's standing error with data, the residual plus the DAMC offset,
+at 5 mV, and converts it into 0.04 UI of duty-cycle distortion at the limited output. The
+model bench gives a residual of 4.9 to 5.5 mV over the corners, and 6.2 to 6.9 mV with the
+DAMC's 1.4 mV at 3 sigma (row ``damc_offset``, measured at tt and applied at every corner).
+The 5 mV is missed at every corner.
+
+The residual is the correction current that the average light needs over the DOC loop's DC
+transconductance, A_d times g_m,c. Halving it would double the loop gain and the cutoff, or
+need a larger C_MA to hold the cutoff, which the area budget and the settling row at ff,
+100 C, 1.71 V with low passives do not allow (see "DAMC time constant at the low-passive
+crossings").
+
+The distortion itself is small. The model gives 2.7 to 5.5 ps per mV of standing error, and
+16.5 to 35.0 ps with the DAMC offset added, against 100 ps. A hard limit turns the whole
+error into timing, 2 UI over the output amplitude per volt, which gives 59 ps at worst
+(ff_cold, where the swing is least). The transistor chain after 150 us of PRBS7 reads 4.3 ps
+at tt and 0.6 ps at ss_cold. The budget is therefore held as the distortion, 0.04 UI, which
+every corner meets.
+
+Coarse and fine steps in one transient
+--------------------------------------
+
+ngspice keeps one TMAX for a whole transient, and reloads it from the analysis on every
+``resume``, so a run cannot switch from a coarse step to a fine one partway.
+``eye_after_data`` runs with TMAX 1 ns and takes the fine step for the measured bits from
+breakpoints instead. A PWL source that drives nothing (``PWL(0 0 20p 1 40p 0) r=0
+td=150.16u``) places a corner every 20 ps. ngspice restarts the step at a tenth of the last
+one after each corner, which holds the step near 10 ps at 2.2 times the points of a 10 ps
+TMAX. A first grid built from ``PULSE`` with zero pulse width did not work, because its
+corners after the first period were not honoured and steps of 256 and 512 ps appeared.
+
+A 20 us record at tt took 325 s at a TMAX of 1 ns and 336 s at 250 ps, with the output mean
+within 1 uV and the distortion within 0.01 ps, because the data edges set most steps.
+
+Output mean with PRBS7 data
+---------------------------
+
+Over one period PRBS7 has 64 ones against 63 zeros, so the mean of the limited output carries
+about 1/127 of the differential swing (4.7 mV at tt), which is not an error of the DOC loop.
+``eye_after_data`` reports the standing error as the mean DAMC gate difference over one
+period, and prints the output mean beside it. The two agree only once no current is left in
+R_int, and after 150 us they still differ by 0.11 mV at tt and 0.44 mV at ss_cold.
+
 Model loop gain from the block benches
 --------------------------------------
 

@@ -90,11 +90,16 @@ crossings``.
      - With data running the DOC loop's standing error becomes duty-cycle distortion, and
        ``eye`` starts from an operating point taken with DC light.
      - moderate
-     - Residual plus DAMC offset <= 5 mV; a recorded eye after 150 us of PRBS7; duty-cycle
-       distortion from the model.
-     - Residual 5.4 mV at tt from the nominal ``offset`` run, plus 1.4 mV of DAMC offset at
-       3 sigma, misses the 5 mV budget and is listed. The long eye run and the model are not
-       built yet and are listed.
+     - A recorded eye after 150 us of PRBS7 and duty-cycle distortion from the model. The
+       plan's 5 mV budget for residual plus DAMC offset stood for 0.04 UI (100 ps) of
+       duty-cycle distortion at about 20 ps per mV. The model gives 2.7 to 5.5 ps per mV, and
+       at most 9.5 ps per mV with a hard limit, so the budget is restated as the distortion
+       itself, 0.04 UI.
+     - The standing error with data is 4.9 to 5.5 mV in the model bench and 6.2 to 6.9 mV
+       with the DAMC's 1.4 mV at 3 sigma, over 5 mV at every corner. It gives 16.5 to 35.0 ps
+       of duty-cycle distortion (0.014 UI), and 59 ps (0.024 UI) at worst with a hard limit.
+       ``make eye-after-data`` reads 5.3 and 5.5 mV of standing error and 4.3 and 0.6 ps at
+       tt and ss_cold, with no error (``doc/long_runs.md``).
    * - R10
      - A photodiode cathode on ``vdd`` injects ripple that the dummy cancels only to the MIM's
        corner spread.

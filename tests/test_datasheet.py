@@ -16,11 +16,21 @@ def test_values_by_corner():
     assert datasheet.at_corner(values, "transimpedance_fast_hot", "ff_cold") is None
 
 
-def test_sampled_row_gives_its_largest_magnitude_in_either_order(tmp_path):
+def test_sampled_row_gives_its_worst_in_either_order():
     values = datasheet.read_values(CASES / "values.csv")
-    assert datasheet.at_corner(values, "offset", "tt") == pytest.approx(-7.2177)
-    values["offset"].reverse()
-    assert datasheet.at_corner(values, "offset", "tt") == pytest.approx(-7.2177)
+    largest = lambda entries: max(entries, key=abs)
+    for _ in range(2):
+        assert datasheet.at_corner(values, "offset", "tt", largest) == pytest.approx(-7.2177)
+        assert datasheet.at_corner(values, "offset", "tt", max) == pytest.approx(3.5459)
+        assert datasheet.at_corner(values, "offset", "tt", min) == pytest.approx(-7.2177)
+        values["offset"].reverse()
+
+
+def test_numbers_keep_four_digits():
+    assert datasheet.number(97.996) == "98.00"
+    assert datasheet.number(1204.4) == "1204"
+    assert datasheet.number(-0.01446) == "-0.01446"
+    assert datasheet.number(None) == "–"
 
 
 def test_missing_and_garbled_values_fail(tmp_path):

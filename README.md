@@ -25,11 +25,15 @@ DOC loop senses the buffer output through 3.65 MOhm per side, integrates on the 
 steers a correction pair into cell 1's loads. It removes both the circuit offsets and the
 average photocurrent.
 
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, every row at every
+corner with the schematic and the extracted DOC loop side by side, the behavioural model's
+long-record figures and the main curves.
+
 ## Results
 
 Worst case over the corners tt, ss_hot, ss_cold and ff_cold (1.71 to 1.89 V, 0 to 100 C) of
-`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `.ci/run` in a clean clone of this
-tree on 2026-12-20. The DOC loop is drawn, and every bench of the chain simulates its
+`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` on commit e011bb7 on
+2026-12-20, the run that the datasheet's tables come from. Its last line reads SIGNOFF PASS. The DOC loop is drawn, and every bench of the chain simulates its
 extracted netlist (C only) inside otherwise schematic blocks. signoff's own table marks these
 rows "met on the schematic", because the other six blocks are schematics, and its notes list
 them without `doc_loop`.
@@ -49,7 +53,7 @@ them without `doc_loop`.
 | DOC recovery overshoot | <= 10 % | 0.6 % | ff_cold | schematic chain, extracted DOC loop |
 | Output offset, mean and 3 sigma, 50 samples | <= 20 mV | 7.2 mV | tt | schematic chain, extracted DOC loop |
 | Power | <= 25 mW | 6.9 mW | tt | schematic chain, extracted DOC loop |
-| Model against transistors on the cutoff | <= 15 % | not built | | |
+| Model against transistors on the cutoff | <= 15 % | 0.85 % | ff_cold | model from block benches, extracted DOC loop |
 
 The stretch rows hold as well: supply ripple under mismatch reaches -13.1 dB (20 samples), and
 the eye at 622 Mb/s is 1008 mV and 0.992 UI at its worst. The project's own rows and the
@@ -59,7 +63,9 @@ The drawn DOC loop passes `signoff run signoff/doc_loop.toml` in the same run: n
 KLayout's DRC deck or in Magic's full rules, an LVS match, 28,778 um^2 against the 30,000 um^2
 budget, and C_MA of 15.27 pF per side after extraction (14.59 pF on the schematic), which gives
 a DAMC time constant of 834 us at tt. The planted layout fault, a via left out at the end of
-R_int, fails LVS. `signoff run signoff/crossings.toml` holds the rows that the crossings of
+R_int, fails LVS. The planted circuit faults are caught too: swapped correction outputs fail
+the DOC stability row, and four MIM units instead of eight on one side of C_MA fail that
+side's capacitance row (7.68 pF) and the low-MIM cutoff row (108.0 kHz at ss_cold). `signoff run signoff/crossings.toml` holds the rows that the crossings of
 supply, temperature and passives called for (the Crossings table, written by `make
 crossings`).
 
@@ -69,8 +75,9 @@ crossings`).
 
 Required tools: `signoff`, ngspice 45, Magic, Netgen, KLayout, the sky130A kit under
 `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`. `signoff` is the
-sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. Until every item of
-`signoff/pending` is done its last line reads SIGNOFF OPEN.
+sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `make test` prints
+`signoff/pending`, the figures that are still short of an aim or a budget of the plan, each
+with its reason.
 
 On a fresh machine:
 
@@ -84,7 +91,10 @@ prints each block's widths from them beside the widths its cell draws. `make lay
 DOC loop into `build/layout/doc_loop.gds` with Magic, and `make layout-plot` renders it to
 `doc/img/doc_loop_layout.png`. `make crossings` runs each block's shortest bench, the eye and
 the DOC recovery at the crossings of the supply, temperature and process ranges, outside CI,
-and writes `doc/crossings.md`. `.ci/run` installs what
+and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 us of PRBS7
+at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
+`doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
+schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
 the tests use and calls `make test`.
 
 ## Ports
@@ -105,20 +115,18 @@ corners, and the receiver amplifies the difference by up to 18.5 dB (ss_cold, 1 
 
 | Folder | What it holds |
 |---|---|
-| `cells/` | One SPICE subcircuit a block, and the top `receiver` |
+| `cells/` | One SPICE subcircuit a block, and the top `receiver` with its `signal_path` |
 | `benches/` | ngspice testbenches run by `signoff`, and `fixture.sp`, the photodiode, reference and loads they share |
-| `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye and step measurements, report and plots |
+| `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye and step measurements, the behavioural model and its bench, the long runs, report, plots and datasheet |
 | `sizing/` | One sizing script a block |
 | `layout/` | The Magic script that draws the DOC loop, and the script of its picture |
 | `signoff/` | The locked limits, the configurations of the receiver, the drawn DOC loop and the crossings, and the pending list |
 | `tests/` | Tests of the Python code, their cases and the planted faults |
-| `doc/` | Design review, design notes and plots |
+| `doc/` | Datasheet, model note, design review, design notes, generated tables and plots |
 
-The plots below come from `make` (`signoff sim` at tt, extracted DOC loop) on this tree;
-`make plots` writes them again under `build/plots`.
+The curves are in the datasheet. `make plots` draws the typical-corner ones again under
+`build/plots`.
 
-![Transimpedance at tt](doc/img/transimpedance.png)
+![Transimpedance at every corner](doc/img/transimpedance_corners.png)
 
-![Eye at tt](doc/img/eye.png)
-
-![DOC recovery at tt](doc/img/doc_step.png)
+![Eye at the worst corner](doc/img/eye_worst.png)

@@ -376,11 +376,16 @@ def offset_histogram(run, out):
 # RUN NAME
 def run_name(run):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    sources = [name for name in json.loads((Path(run) / "report.json").read_text()).get("inputs", {})
+               if not name.startswith("build/")]
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *sources], capture_output=True, text=True).stdout
+    if commit and changed.strip():
+        commit += " with uncommitted changes"
     version = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip()
     stamp = (Path(run) / "report.json").stat().st_mtime
     day = datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d")
-    return (f"``signoff run {CONFIG}`` ({version or 'signoff'}) on commit {commit or 'unknown'}, {day}, "
-            f"verdict {verdict(run)}, beside ``signoff sim ... --schematic`` runs of the same benches")
+    return (f"``signoff run {CONFIG}`` ({version or 'signoff'}) of {day}, verdict {verdict(run)}, whose sources "
+            f"match commit {commit or 'unknown'}, beside ``signoff sim ... --schematic`` runs of the same benches")
 
 
 def main(argv=None):

@@ -32,8 +32,9 @@ long-record figures and the main curves.
 ## Results
 
 Worst case over the corners tt, ss_hot, ss_cold and ff_cold (1.71 to 1.89 V, 0 to 100 C) of
-`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` on commit e011bb7 on
-2026-12-20, the run that the datasheet's tables come from. Its last line reads SIGNOFF PASS. The DOC loop is drawn, and every bench of the chain simulates its
+`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` on 2026-12-20. It is
+the run that the datasheet's tables come from, and their header names the commit whose
+sources it simulated. Its last line reads SIGNOFF PASS. The DOC loop is drawn, and every bench of the chain simulates its
 extracted netlist (C only) inside otherwise schematic blocks. signoff's own table marks these
 rows "met on the schematic", because the other six blocks are schematics, and its notes list
 them without `doc_loop`.

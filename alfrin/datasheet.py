@@ -4,7 +4,6 @@ import argparse
 import csv
 import hashlib
 import json
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +18,7 @@ import matplotlib.ticker as ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from alfrin.measure import MeasureError, read_waveform  # noqa: E402
+from alfrin.model import ModelError, read_figures  # noqa: E402
 from alfrin.plots import draw_eye  # noqa: E402
 
 CONFIG = "signoff/alfrin.toml"
@@ -84,8 +84,6 @@ BIAS_FIGURES = (
     ("idd_ma", "vdd current (mA)"),
 )
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-
 
 class DatasheetError(RuntimeError):
     """A run that the datasheet needs is missing, failed or can't be read."""
@@ -123,24 +121,19 @@ def at_corner(values, row, corner, worst=max):
     return None
 
 
-def read_figures(text):
-    """'name = number' lines of a bench's output."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+def log_figures(path, names):
+    try:
+        return read_figures(path, names)
+    except ModelError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def model_figures(run, corner):
-    folder = Path(run) / "spec" / "model" / corner
-    log = folder / "command.log"
-    figures = read_figures(log.read_text(errors="replace")) if log.exists() else {}
-    missing = [name for name, _ in MODEL_FIGURES if name not in figures]
-    if missing:
-        raise DatasheetError(f"{folder}: model figures missing: {', '.join(missing)}")
-    return figures
+    return log_figures(Path(run) / "spec" / "model" / corner / "command.log", [name for name, _ in MODEL_FIGURES])
+
+
+def bias_figures(run, corner):
+    return log_figures(Path(run) / "spec" / "ac" / corner / "run.log", [name for name, _ in BIAS_FIGURES])
 
 
 def check_inputs(run):
@@ -155,17 +148,6 @@ def check_inputs(run):
             changed.append(name)
     if changed:
         raise DatasheetError(f"the sign-off run read other versions of {', '.join(changed)}; run 'make signoff' again")
-
-
-def bias_figures(run, corner):
-    log = Path(run) / "spec" / "ac" / corner / "run.log"
-    if not log.exists():
-        raise DatasheetError(f"{log}: missing from the sign-off run")
-    figures = read_figures(log.read_text(errors="replace"))
-    missing = [name for name, _ in BIAS_FIGURES if name not in figures]
-    if missing:
-        raise DatasheetError(f"{log}: operating point missing: {', '.join(missing)}")
-    return figures
 
 
 def verdict(run):
@@ -356,10 +338,7 @@ def offset_histogram(run, out):
     folder = Path(run) / "spec" / "offset"
     offsets = []
     for log in sorted(folder.glob("tt_sample_*/run.log")):
-        figures = read_figures(log.read_text(errors="replace"))
-        if "vos_mv" not in figures:
-            raise DatasheetError(f"{log}: no vos_mv")
-        offsets.append(figures["vos_mv"])
+        offsets.append(log_figures(log, ["vos_mv"])["vos_mv"])
     if len(offsets) < 2:
         raise DatasheetError(f"{folder}: no offset samples")
     offsets = np.array(offsets)

@@ -43,11 +43,6 @@ def test_missing_and_garbled_values_fail(tmp_path):
         datasheet.read_values(tmp_path / "other.csv")
 
 
-def test_figure_lines():
-    text = "noise tt: irn_na=47.8\nirn_na = 47.8156\nnote = text\nfl_khz = -1.5e+01\n"
-    assert datasheet.read_figures(text) == {"irn_na": 47.8156, "fl_khz": -15.0}
-
-
 def test_model_figures_must_all_be_there(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)

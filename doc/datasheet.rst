@@ -208,8 +208,9 @@ the model table above:
   correction range runs out.
 
 The transistor chain with the extracted DOC loop was also run through 150 µs of PRBS7 before
-the eye was measured (``make eye-after-data``, the Eye after a long data record table). The
-eye, errors and duty-cycle distortion there agree with the short ``eye`` runs.
+the eye was measured (``make eye-after-data``, the Eye after a long data record table). At tt
+and ss_cold the eye and the bit errors agree with the short ``eye`` runs. The standing error
+there is 5.3 and 5.5 mV and the duty-cycle distortion 4.3 and 0.6 ps, less than the model's.
 
 Planted faults
 --------------

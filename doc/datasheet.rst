@@ -227,7 +227,8 @@ caught in the run that produced the figures above.
      - Caught by
    * - ``doc_polarity``
      - The DOC loop's correction outputs swapped, so the loop feeds back positively.
-     - ``doc_stability`` in ``signoff/alfrin.toml``: the output runs to a rail after the step.
+     - ``doc_stability`` in ``signoff/alfrin.toml``: the output runs to a rail after the step
+       (100 % at every corner against 10 %).
    * - ``miller_n_half``
      - Four MIM units instead of eight on the N side of C_MA, in schematic and layout alike.
        It moves the model's f_L from 43.5 to 57.6 kHz at tt.

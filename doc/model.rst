@@ -60,7 +60,8 @@ needed, and measures Y_doc and the poles there.
 ``doc_block`` and ``limiter_chain`` do not serve for the loop. ``doc_block`` loads the
 correction outputs with 2 kOhm stand-ins, which take about a quarter of the current from the
 pair's output resistance, and both benches bias their tails about 4 % above the bias block.
-With them T0 read 228 against 238 on the chain at tt, and the first pole 191 Hz against 198 Hz.
+With them T0 read 228 against 238 on the chain at tt, and the first pole 191 Hz against 198 Hz
+(``signoff sim signoff/alfrin.toml model --corner tt`` with a model cut that took them).
 
 Long records
 ------------

@@ -10,16 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import matplotlib.ticker as ticker  # noqa: E402
-import numpy as np  # noqa: E402
-
-from alfrin.measure import MeasureError, read_waveform  # noqa: E402
-from alfrin.model import ModelError, read_figures  # noqa: E402
-from alfrin.plots import draw_eye  # noqa: E402
+from alfrin import plots
+from alfrin.measure import MeasureError
+from alfrin.model import ModelError, read_figures
 
 CONFIG = "signoff/alfrin.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -249,107 +242,44 @@ def document(extracted, schematic, figures, bias, run_name):
 
 
 # CURVES
-def corner_file(run, bench, corner, name):
-    path = Path(run) / "spec" / bench / corner / name
-    if not path.exists():
-        raise DatasheetError(f"{path}: missing from the sign-off run")
-    return path
+def run_locator(run):
+    def locate(bench, corner, name):
+        path = Path(run) / "spec" / bench / corner / name
+        if not path.exists():
+            raise DatasheetError(f"{path}: missing from the sign-off run")
+        return path
+    return locate
 
 
-def save(figure, path):
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+def worst_corner(values, row, worst):
+    known = {corner: at_corner(values, row, corner) for corner in CORNERS}
+    if any(value is None for value in known.values()):
+        raise DatasheetError(f"{row} missing at a corner")
+    return worst(known, key=known.get)
 
 
-def transimpedance_curves(run, out):
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
-        frequency, zt = read_waveform(corner_file(run, "ac", corner, "ac.txt"))
-        axes.semilogx(frequency, zt, label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("Zt (dBΩ)")
-    axes.set_ylim(60, 115)
-    axes.set_title("Differential transimpedance, extracted DOC loop")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, out / "transimpedance_corners.png")
-
-
-def worst_eye(run, values, out):
-    heights = {corner: at_corner(values, "eye_height", corner) for corner in CORNERS}
-    known = {corner: height for corner, height in heights.items() if height is not None}
-    if len(known) != len(CORNERS):
-        raise DatasheetError("eye height missing at a corner")
-    corner = min(known, key=known.get)
-    time, value = read_waveform(corner_file(run, "eye", corner, "wave.txt"))
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    draw_eye(axes, time, value, 400e6, f"Eye at 400 Mb/s, PRBS7, 20 µApp, extracted DOC loop, {corner} (worst)")
-    save(figure, out / "eye_worst.png")
-    return corner
-
-
-def recovery_curves(run, out):
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
-        time, value = read_waveform(corner_file(run, "doc_step", corner, "wave.txt"))
-        axes.plot(time * 1e6, value * 1e3, label=corner)
-    axes.set_xlabel("time (µs)")
-    axes.set_ylabel("outp − outn (mV)")
-    axes.set_title("DOC recovery after +1 µA of average light, extracted DOC loop")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, out / "doc_recovery.png")
-
-
-def noise_curves(run, out):
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
-        frequency, density = read_waveform(corner_file(run, "noise", corner, "noise.txt"))
-        axes.loglog(frequency, density * 1e12, label=corner)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/√Hz)")
-    axes.set_yticks([1, 2, 5, 10, 20, 50])
-    axes.yaxis.set_major_formatter(ticker.ScalarFormatter())
-    axes.yaxis.set_minor_formatter(ticker.NullFormatter())
-    axes.set_title("Input-referred noise density, .noise estimate")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, out / "noise_density.png")
-
-
-def rejection_curves(run, out):
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    for corner in CORNERS:
-        frequency, gain = read_waveform(corner_file(run, "psrr", corner, "psrr.txt"))
-        line, = axes.semilogx(frequency, gain, label=f"vdd, {corner}")
-        frequency, gain = read_waveform(corner_file(run, "psrr", corner, "psrr_vpd.txt"))
-        axes.semilogx(frequency, gain, linestyle="--", color=line.get_color(), label=f"vpd, {corner}")
-    axes.axhline(0, color="black", lw=0.8)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("ripple to outp − outn (dB)")
-    axes.set_title("Supply rejection, matched devices")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    save(figure, out / "supply_rejection.png")
-
-
-def offset_histogram(run, out):
+def offsets(run):
     folder = Path(run) / "spec" / "offset"
-    offsets = []
-    for log in sorted(folder.glob("tt_sample_*/run.log")):
-        offsets.append(log_figures(log, ["vos_mv"])["vos_mv"])
-    if len(offsets) < 2:
+    found = [log_figures(log, ["vos_mv"])["vos_mv"] for log in sorted(folder.glob("tt_sample_*/run.log"))]
+    if len(found) < 2:
         raise DatasheetError(f"{folder}: no offset samples")
-    offsets = np.array(offsets)
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    axes.hist(offsets, bins=12)
-    axes.set_xlabel("output offset (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title(f"Output offset, {len(offsets)} mismatch samples, tt\n"
-                   f"mean {offsets.mean():.2f} mV, sigma {offsets.std(ddof=1):.2f} mV")
-    axes.grid(True, alpha=0.3)
-    save(figure, out / "offset_histogram.png")
+    return found
+
+
+def curves(run, values, out):
+    """The datasheet's curves; returns the corner of the smallest eye, which its plot shows."""
+    locate = run_locator(run)
+    corner = worst_corner(values, "eye_height", min)
+    plots.transimpedance(locate, CORNERS, out / "transimpedance_corners.png",
+                         "Differential transimpedance, extracted DOC loop")
+    plots.eye_diagram(locate, corner, out / "eye_worst.png",
+                      f"Eye at 400 Mb/s, 20 µApp, extracted DOC loop, {corner} (worst)")
+    plots.recovery(locate, CORNERS, out / "doc_recovery.png",
+                   "DOC recovery after +1 µA of average light, extracted DOC loop")
+    plots.noise_density(locate, CORNERS, out / "noise_density.png")
+    plots.supply_rejection(locate, CORNERS, out / "supply_rejection.png")
+    plots.offset_histogram(offsets(run), out / "offset_histogram.png")
+    return corner
 
 
 # RUN NAME
@@ -383,12 +313,7 @@ def main(argv=None):
         bias = {corner: bias_figures(args.run, corner) for corner in CORNERS}
         images = Path(args.images)
         images.mkdir(parents=True, exist_ok=True)
-        transimpedance_curves(args.run, images)
-        corner = worst_eye(args.run, extracted, images)
-        recovery_curves(args.run, images)
-        noise_curves(args.run, images)
-        rejection_curves(args.run, images)
-        offset_histogram(args.run, images)
+        corner = curves(args.run, extracted, images)
         schematic = schematic_values(args.jobs)
     except (DatasheetError, MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -5,7 +5,8 @@ Vdd vdd 0 dc {vdd}
 Iref 0 iref dc 20u
 Rref iref 0 5Meg
 Cref iref 0 1p
-Xbias iref vbp vcas vdd 0 bias
+Xref iref vbn 0 bias_ref
+Xbias vbn vdd vbp vcas sleep vdd 0 bias_lane
 
 * SENSE DRIVE
 * The sense nodes sit at the buffer's output level {sense_cm}, and the correction outputs at

@@ -13,7 +13,7 @@ Vgrid grid 0 PWL(0 0 20p 1 40p 0) r=0 td=150.16u
 .control
 set num_threads=1
 set wr_singlescale
-save outp outn xrx.xdoc.gatep xrx.xdoc.gaten
+save outp outn xrx.xlane.xdoc.gatep xrx.xlane.xdoc.gaten
 * 473 periods of the pattern (60071 bits) run before the measured bits, which start at
 * 150.1795 us with bit 0 again. TMAX is 1 ns, as in the power-up bench, because the data
 * edges hold most steps far below it: at tt a 20 us record took 325 s at 1 ns and 336 s at
@@ -21,7 +21,7 @@ save outp outn xrx.xdoc.gatep xrx.xdoc.gaten
 * The whole record takes about 30 min at tt.
 tran 1n 150.5135u 150.17u 1n
 let diff = v(outp) - v(outn)
-let damc = v(xrx.xdoc.gatep) - v(xrx.xdoc.gaten)
+let damc = v(xrx.xlane.xdoc.gatep) - v(xrx.xlane.xdoc.gaten)
 wrdata wave.txt diff
 
 * MEANS OVER ONE PATTERN PERIOD

@@ -1,17 +1,5 @@
 * RECEIVER WITH ITS BENCH SURROUNDINGS
 .include cells/receiver.spice
-Xrx iin vpd outp outn iref vdd 0 receiver
-
-* photodiode cathode on its own clean source
-Vpd vpd 0 {vpd}
-Cpd pd vpd 200f
-Rpd pd iin 50
-
-* reference current with the output impedance of an on-die current DAC
-Iref 0 iref 20u
-Rref iref 0 5Meg
-Cref iref 0 1p
-
-* sampler inputs
-Cload_p outp 0 20f
-Cload_n outn 0 20f
+.include cells/lane.spice
+Xrx iin vpd outp outn iref vdd vdd 0 receiver
+.include benches/surroundings.sp

@@ -15,34 +15,34 @@ foreach light 0 10u 20u
   op
   * TAILS
   let vsd = vector(6)
-  let vsd[0] = v(vdd) - v(xrx.xpath.xcell1.tail)
-  let vsd[1] = v(vdd) - v(xrx.xpath.xcell2.tail)
-  let vsd[2] = v(vdd) - v(xrx.xpath.xcell3.tail)
-  let vsd[3] = v(vdd) - v(xrx.xpath.xbuffer.tail)
-  let vsd[4] = v(vdd) - v(xrx.xdoc.tail_damc)
-  let vsd[5] = v(vdd) - v(xrx.xdoc.tail_corr)
+  let vsd[0] = v(vdd) - v(xrx.xlane.xpath.xcell1.tail)
+  let vsd[1] = v(vdd) - v(xrx.xlane.xpath.xcell2.tail)
+  let vsd[2] = v(vdd) - v(xrx.xlane.xpath.xcell3.tail)
+  let vsd[3] = v(vdd) - v(xrx.xlane.xpath.xbuffer.tail)
+  let vsd[4] = v(vdd) - v(xrx.xlane.xdoc.tail_damc)
+  let vsd[5] = v(vdd) - v(xrx.xlane.xdoc.tail_corr)
   let low = vecmin(vsd)
   if low < $tail_worst
     set tail_worst = "$&low"
   end
   * TIA CASCODES
   let margin = vector(2)
-  let margin[0] = v(xrx.xpath.tia_sig) - v(xrx.xpath.xtia_sig.mid) - @m.xrx.xpath.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[1] = v(xrx.xpath.tia_dum) - v(xrx.xpath.xtia_dum.mid) - @m.xrx.xpath.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[0] = v(xrx.xlane.xpath.tia_sig) - v(xrx.xlane.xpath.xtia_sig.mid) - @m.xrx.xlane.xpath.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.xlane.xpath.tia_dum) - v(xrx.xlane.xpath.xtia_dum.mid) - @m.xrx.xlane.xpath.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let low = vecmin(margin)
   if low < $cascode_worst
     set cascode_worst = "$&low"
   end
-  let margin[0] = v(xrx.xpath.xtia_sig.mid) - @m.xrx.xpath.xtia_sig.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[1] = v(xrx.xpath.xtia_dum.mid) - @m.xrx.xpath.xtia_dum.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[0] = v(xrx.xlane.xpath.xtia_sig.mid) - @m.xrx.xlane.xpath.xtia_sig.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.xlane.xpath.xtia_dum.mid) - @m.xrx.xlane.xpath.xtia_dum.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let low = vecmin(margin)
   if low < $input_worst
     set input_worst = "$&low"
   end
   * DAMC PAIR
   let pair = vector(2)
-  let pair[0] = v(xrx.xdoc.tail_damc) - v(xrx.xdoc.drainp)
-  let pair[1] = v(xrx.xdoc.tail_damc) - v(xrx.xdoc.drainn)
+  let pair[0] = v(xrx.xlane.xdoc.tail_damc) - v(xrx.xlane.xdoc.drainp)
+  let pair[1] = v(xrx.xlane.xdoc.tail_damc) - v(xrx.xlane.xdoc.drainn)
   let low = vecmin(pair)
   if low < $damc_worst
     set damc_worst = "$&low"

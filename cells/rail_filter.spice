@@ -1,10 +1,14 @@
-.subckt rail_filter vdd vdd_tia vss
+.subckt rail_filter vdd sleep vdd_tia vss
+
+* POWER-DOWN SWITCH
+* On the supply side, so the filter also smooths what the switch adds.
+XMS1 feed sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 ; 1.2 mA at about 10 mV
 
 * SERIES RESISTOR
-XR1 vdd vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77 ; 400 Ohm each, 100 Ohm as four
-XR2 vdd vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77
-XR3 vdd vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77
-XR4 vdd vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77
+XR1 feed vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77 ; 400 Ohm each, 100 Ohm as four
+XR2 feed vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77
+XR3 feed vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77
+XR4 feed vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77
 
 * MOS CAPACITOR
 XC1 vss vdd_tia vss vss sky130_fd_pr__nfet_01v8 w=300 l=5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 ; 11.7 pF each, 47 pF as four
@@ -13,4 +17,5 @@ XC3 vss vdd_tia vss vss sky130_fd_pr__nfet_01v8 w=300 l=5 nf=30 ad=43.5 as=46.4 
 XC4 vss vdd_tia vss vss sky130_fd_pr__nfet_01v8 w=300 l=5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 Cw_vdd_tia vdd_tia vss 20f ; wire estimate
+Cw_feed feed vss 10f ; wire estimate
 .ends rail_filter

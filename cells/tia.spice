@@ -1,4 +1,4 @@
-.subckt tia in out vcas vdd_tia vss
+.subckt tia in out vcas sleep vdd_tia vss
 
 * GAIN STAGE
 XM1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; 15 uA/um, gm 7.5 mS
@@ -15,6 +15,11 @@ XC1 out in sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 ; 3 fF, overshoot 5 % at ss_co
 * 20 uA of light leaves little room under the input device and its cascode, so the
 * pull-up is no stronger than ss_cold needs.
 XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=88.5 ; 90 kOhm
+
+* POWER-DOWN PULL-DOWN
+* Sinks the photocurrent while the rail is open, so the input stays below vpd. Both TIAs
+* carry one, so the pair's inputs see the same added capacitance.
+XM3 in sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA at about 30 mV
 
 * WIRES
 Cw_in in vss 3f ; wire estimate

@@ -3,9 +3,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
-BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block model
+BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block \
+           powerdown powerdown_light wake_up model
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
-            build/stimulus/prbs7_400_long.sp
+            build/stimulus/prbs7_400_long.sp build/stimulus/prbs7_400_wake.sp
 LAYOUT := build/layout/doc_loop.gds
 
 .PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings eye-after-data datasheet clean
@@ -27,6 +28,10 @@ build/stimulus/prbs7_400_late.sp: alfrin/prbs.py
 # 473 periods of PRBS7 (150.18 us), then the 128 bits that the eye measures
 build/stimulus/prbs7_400_long.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_long --rate 400e6 --start 2e-9 --bits 60199
+
+# 16510 bits (130 periods of PRBS7) up to 41.277 us, where the wake-up bench measures 128 bits
+build/stimulus/prbs7_400_wake.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_wake --rate 400e6 --start 2e-9 --bits 16642
 
 # LAYOUT
 layout: $(LAYOUT)

@@ -48,6 +48,23 @@ def read_waveform(path):
 
 
 # EYE
+def latency(time, value, bits, bit_period, start, first, last):
+    """The shift within MAX_LATENCY_UI, in seconds, that best correlates the waveform with
+    bits first..last sent from start; never negative, so an inverted output reads as errors."""
+    step = bit_period / PHASES
+    levels = 2 * np.array(bits[first:last + 1], dtype=int) - 1
+    grid = start + (first + np.arange((last - first + 1) * PHASES) / PHASES) * bit_period
+    reference = np.repeat(levels, PHASES)
+    shifts = np.arange(MAX_LATENCY_UI * PHASES + 1)
+    scores = [np.dot(np.interp(grid + shift * step, time, value), reference) for shift in shifts]
+    return shifts[int(np.argmax(scores))] * step
+
+
+def bit_samples(time, value, origin, first, count, bit_period, phase_ui):
+    """The waveform at phase_ui into each of count bits from bit first, bit 0 starting at origin."""
+    return np.interp(origin + (first + np.arange(count) + phase_ui) * bit_period, time, value)
+
+
 def eye(time, value, bits, bit_period, start, first=FIRST_BIT, last=None):
     """Eye height, width at zero and errors for bits first..last sent from start.
 
@@ -57,24 +74,16 @@ def eye(time, value, bits, bit_period, start, first=FIRST_BIT, last=None):
     last = len(bits) - 1 if last is None else last
     if not 0 <= first < last < len(bits):
         raise MeasureError("bit window outside the pattern")
-    step = bit_period / PHASES
     window_end = start + (last + 1 + MAX_LATENCY_UI) * bit_period
     if time[0] > start or time[-1] < window_end:
         raise MeasureError(f"waveform covers {time[0]:.3e} to {time[-1]:.3e} s, needs {start:.3e} to {window_end:.3e} s")
 
     sent = np.array(bits[first:last + 1], dtype=int)
-    levels = 2 * sent - 1
-    grid = start + (first + np.arange((last - first + 1) * PHASES) / PHASES) * bit_period
-    reference = np.repeat(levels, PHASES)
-
-    shifts = np.arange(MAX_LATENCY_UI * PHASES + 1)
-    scores = [np.dot(np.interp(grid + shift * step, time, value), reference) for shift in shifts]
-    latency = shifts[int(np.argmax(scores))] * step
+    delay = latency(time, value, bits, bit_period, start, first, last)
 
     samples = np.empty((PHASES, len(sent)))
     for phase in range(PHASES):
-        at = start + latency + (first + np.arange(len(sent)) + phase / PHASES) * bit_period
-        samples[phase] = np.interp(at, time, value)
+        samples[phase] = bit_samples(time, value, start + delay, first, len(sent), bit_period, phase / PHASES)
     ones = sent == 1
     if ones.all() or not ones.any():
         raise MeasureError("pattern needs both levels")
@@ -90,13 +99,13 @@ def eye(time, value, bits, bit_period, start, first=FIRST_BIT, last=None):
     width_ui = length / PHASES
     if length:
         # the scan resolves a phase step; the crossings themselves give the open span exactly
-        width_ui = min(widest_crossing_gap(time, value, start + latency, first, last, bit_period),
+        width_ui = min(widest_crossing_gap(time, value, start + delay, first, last, bit_period),
                        width_ui + 1 / PHASES)
     return {
         "height": float(opening[centre]),
         "width_ui": width_ui,
         "errors": int(np.count_nonzero(decided != sent)),
-        "latency_ui": latency / bit_period,
+        "latency_ui": delay / bit_period,
         "centre_ui": centre / PHASES,
     }
 
@@ -216,11 +225,129 @@ def settle_time(time, value, t_step, jump_window, band=0.05, least_jump=0.0):
     return float(after_time[outside[-1]] - t_step)
 
 
+# WAKE-UP
+def first_clean_run(decided, sent, run):
+    """Index of the first bit that opens run correctly decided bits in a row, or None."""
+    wrong = np.nonzero(np.asarray(decided, dtype=int) != np.asarray(sent, dtype=int))[0]
+    # a clean run starts at 0 or just after an error, and must end before the next error
+    starts = np.concatenate([[0], wrong + 1])
+    ends = np.concatenate([wrong, [len(sent)]])
+    for begin, end in zip(starts, ends):
+        if end - begin >= run:
+            return int(begin)
+    return None
+
+
+def wake_up(time, value, bit_period, start, t_en, after, count=128, order=7):
+    """A receiver woken at t_en while data runs from start: the eye of the count bits sent
+    from after past t_en, and the first run of count error-free bits sent after t_en.
+
+    The bits of the run are decided at the latency and eye centre found in the measured
+    window, so the acquisition is judged where the settled receiver samples. acquire is the
+    time from t_en to the decision of the run's first bit, or None when there is no run.
+    """
+    if after < 0 or t_en < start:
+        raise MeasureError("en must rise after the data starts, and the window after en")
+    # bit k is sent from start + k bit periods; the rounding guard keeps an exact boundary
+    window = math.ceil((t_en + after - start) / bit_period - 1e-6)
+    awake = math.ceil((t_en - start) / bit_period - 1e-6)
+    bits = prbs(order, window + count)
+    figures = eye(time, value, bits[window:], bit_period, start + window * bit_period, first=0, last=count - 1)
+    delay = figures["latency_ui"] * bit_period
+    decided = bit_samples(time, value, start + delay, awake, window + count - awake, bit_period,
+                          figures["centre_ui"]) > 0
+    begin = first_clean_run(decided, bits[awake:], count)
+    acquire = None
+    if begin is not None:
+        acquire = start + delay + (awake + begin + figures["centre_ui"]) * bit_period - t_en
+    return {**figures, "acquire": acquire, "window_start": start + window * bit_period}
+
+
+# NODES
+def read_raw(path):
+    """Real vectors of an ngspice ASCII raw file by name, a name v(n) read as n, and their kinds."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no raw file")
+    lines = path.read_text().splitlines()
+    header = {}
+    names, kinds = [], []
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            count = int(header.get("No. Variables", "0"))
+            for row in lines[number + 1:number + 1 + count]:
+                fields = row.split()
+                if len(fields) < 3:
+                    raise MeasureError(f"{path}: unreadable variable line")
+                name = fields[1]
+                if name.startswith("v(") and name.endswith(")"):
+                    name = name[2:-1]
+                names.append(name)
+                kinds.append(fields[2])
+        elif line.startswith("Values:"):
+            values = lines[number + 1:]
+            break
+        elif ":" in line:
+            key, _, rest = line.partition(":")
+            header[key.strip()] = rest.strip()
+    else:
+        raise MeasureError(f"{path}: not an ASCII raw file")
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path}: complex values")
+    if not names:
+        raise MeasureError(f"{path}: no variables")
+    try:
+        numbers = np.array([float(field) for line in values for field in line.split()])
+    except ValueError:
+        raise MeasureError(f"{path}: unreadable value") from None
+    width = len(names) + 1  # each point opens with its index
+    points = int(header.get("No. Points", "0"))
+    if points == 0 or numbers.size != points * width:
+        raise MeasureError(f"{path}: {numbers.size} values for {points} points of {len(names)} vectors")
+    table = numbers.reshape(points, width)[:, 1:]
+    return {name: table[:, index] for index, name in enumerate(names)}, dict(zip(names, kinds))
+
+
+def to_resolution(value, resolution):
+    """value rounded to a multiple of resolution, with no negative zero."""
+    return round(value / resolution) * resolution + 0.0
+
+
+def lane_nodes(kinds, prefix):
+    """Voltage nodes under the instance path prefix, a device's inner nodes (m.PATH#body) too."""
+    found = []
+    for name, kind in kinds.items():
+        if kind != "voltage":
+            continue
+        path = name.split(".", 1)[1] if "#" in name and "." in name else name
+        if path.startswith(prefix):
+            found.append(name)
+    return sorted(found)
+
+
+def powerdown_margins(vectors, kinds, prefix, ports, inputs, supply="vdd", below="vpd"):
+    """Largest excess of an input over below, and of a lane node over supply, over the whole run.
+
+    The lane's nodes are every voltage under prefix in the simulator's own list, with the port
+    nets that the parent names; the inputs are named as the simulator names them.
+    """
+    missing = [name for name in (*ports, *inputs, supply, below) if name not in vectors]
+    if missing:
+        raise MeasureError(f"no vector for {', '.join(missing)}")
+    nodes = lane_nodes(kinds, prefix) + list(ports)
+    if len(nodes) == len(ports):
+        raise MeasureError(f"no node under {prefix}")
+    input_excess = max(float(np.max(vectors[name] - vectors[below])) for name in inputs)
+    excess = {name: float(np.max(vectors[name] - vectors[supply])) for name in nodes}
+    highest = max(excess, key=excess.get)
+    return {"input": input_excess, "node": excess[highest], "highest": highest, "nodes": len(nodes)}
+
+
 # BENCH ENTRY
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a waveform a bench wrote")
-    parser.add_argument("kind", choices=("eye", "step", "recovery"))
-    parser.add_argument("wave", help="file name inside $SIGNOFF_DIR, or a path")
+    parser.add_argument("kind", choices=("eye", "step", "recovery", "wake", "nodes"))
+    parser.add_argument("wave", help="file name inside $SIGNOFF_DIR, or a path (an ASCII raw file for nodes)")
     parser.add_argument("--rate", type=float, default=400e6)
     parser.add_argument("--order", type=int, default=7)
     parser.add_argument("--bits", type=int, default=128)
@@ -231,10 +358,43 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, default=1e3, help="eye height unit per volt")
     parser.add_argument("--duty", action="store_true", help="also print dcd_ps")
     parser.add_argument("--prefix", default="")
+    parser.add_argument("--t-en", type=float, help="wake: when en rises")
+    parser.add_argument("--after", type=float, default=40e-6, help="wake: start of the measured bits after en")
+    parser.add_argument("--lane", help="nodes: instance path of the lane, as xrx.xlane.")
+    parser.add_argument("--ports", nargs="*", default=[], help="nodes: the lane's port nets as the parent names them")
+    parser.add_argument("--inputs", nargs="*", default=[], help="nodes: nets that must stay at or below --below")
+    parser.add_argument("--supply", default="vdd")
+    parser.add_argument("--below", default="vpd")
+    parser.add_argument("--resolution-mv", type=float, default=1e-3,
+                        help="nodes: margins are printed to this, so a node on its bound reads 0")
     args = parser.parse_args(argv)
 
     wave = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.wave
+    if args.kind == "nodes":
+        if not args.lane or not args.inputs:
+            raise MeasureError("--lane and --inputs are needed")
+        vectors, kinds = read_raw(wave)
+        found = powerdown_margins(vectors, kinds, args.lane, args.ports, args.inputs, args.supply, args.below)
+        print(f"lane nodes: {found['nodes']}, highest against {args.supply}: {found['highest']}, {found['node'] * 1e6:.3g} uV")
+        for name, volts in (("input_mv", found["input"]), ("node_mv", found["node"]),
+                            ("margin_mv", max(found["input"], found["node"]))):
+            print(f"{args.prefix}{name} = {to_resolution(volts * 1e3, args.resolution_mv):.6g}")
+        return 0
     time, value = read_waveform(wave)
+    if args.kind == "wake":
+        if args.t_en is None:
+            raise MeasureError("--t-en is needed")
+        figures = wake_up(time, value, 1 / args.rate, args.start, args.t_en, args.after, args.bits, args.order)
+        print(f"measured bits sent from {figures['window_start']:.6e} s")
+        print(f"{args.prefix}height_mv = {figures['height'] * args.scale:.4g}")
+        print(f"{args.prefix}width_ui = {figures['width_ui']:.4g}")
+        print(f"{args.prefix}errors = {figures['errors']}")
+        print(f"{args.prefix}latency_ui = {figures['latency_ui']:.4g}")
+        if figures["acquire"] is None:
+            print(f"no run of {args.bits} error-free bits after en")
+        else:
+            print(f"{args.prefix}acquire_us = {figures['acquire'] * 1e6:.4g}")
+        return 0
     if args.kind == "eye":
         figures = eye(time, value, prbs(args.order, args.bits), 1 / args.rate, args.start)
         print(f"{args.prefix}height_mv = {figures['height'] * args.scale:.4g}")

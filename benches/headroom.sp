@@ -10,6 +10,7 @@ set tail_worst = 10
 set cascode_worst = 10
 set damc_worst = 10
 set input_worst = 10
+set switch_worst = 0
 foreach light 0 10u 20u
   alter Ilight dc = $light
   op
@@ -47,6 +48,11 @@ foreach light 0 10u 20u
   if low < $damc_worst
     set damc_worst = "$&low"
   end
+  * RAIL SWITCH
+  let drop = v(vdd) - v(xrx.xlane.xpath.xrail.feed)
+  if drop > $switch_worst
+    set switch_worst = "$&drop"
+  end
   let offset_mv = (v(outp) - v(outn)) * 1e3
   set offset_mv = "$&offset_mv"
 end
@@ -56,6 +62,8 @@ echo "min_tail_vsd = $tail_worst"
 echo "cascode_margin_mv = $&cascode_margin_mv"
 echo "input_margin_mv = $&input_margin_mv"
 echo "damc_vsd = $damc_worst"
+let rail_switch_mv = $switch_worst * 1e3
+echo "rail_switch_mv = $&rail_switch_mv"
 echo "offset_20ua_mv = $offset_mv"
 .endc
 .end

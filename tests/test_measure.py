@@ -229,3 +229,153 @@ def test_output_held_at_a_rail_reads_a_hundred_percent():
     # the same guard leaves a loop that follows the step alone
     moving = np.where(time > 1e-6, 0.1 * np.exp(-np.clip(time - 1e-6, 0, None) / 3.3e-6), 0.0)
     assert recovery_overshoot_pct(time, moving, 1e-6, 100e-9, least_jump=0.01) < 1
+
+
+# WAKE-UP
+from alfrin.measure import first_clean_run, powerdown_margins, read_raw, wake_up  # noqa: E402
+from alfrin.prbs import nrz_points  # noqa: E402
+
+
+def received(count, latency_ui=0.7, awake_at=None, stuck=-0.2, step=UI / 20):
+    """count bits of PRBS7 received from START with this latency, held at stuck before awake_at."""
+    points = np.array(nrz_points(prbs(7, count), UI, -0.3, 0.3, 0.1 * UI, START + latency_ui * UI))
+    time = np.arange(0, START + (count + 4) * UI, step)
+    value = np.interp(time, points[:, 0], points[:, 1])
+    if awake_at is not None:
+        value = np.where(time < awake_at, stuck, value)
+    return time, value
+
+
+def test_first_clean_run():
+    sent = [1, 0] * 10
+    assert first_clean_run(sent, sent, 20) == 0
+    decided = list(sent)
+    decided[3] ^= 1
+    decided[12] ^= 1
+    assert first_clean_run(decided, sent, 7) == 4
+    assert first_clean_run(decided, sent, 8) == 4
+    assert first_clean_run(decided, sent, 9) is None
+    assert first_clean_run([], [], 1) is None
+
+
+def test_wake_up_finds_the_first_clean_run_and_the_window():
+    t_en, awake_at = 40 * UI + START, 90.5 * UI + START
+    time, value = received(520, awake_at=awake_at)
+    figures = wake_up(time, value, UI, START, t_en, 300 * UI, count=128)
+    assert figures["errors"] == 0
+    assert figures["height"] == pytest.approx(0.6, abs=0.01)
+    assert figures["latency_ui"] == pytest.approx(0.7, abs=1 / 64)
+    assert figures["window_start"] == pytest.approx(START + 340 * UI)
+    # bit k is decided at START + (k + 0.7 + 0.5) UI, so bit 90 is the first decided after the
+    # output wakes; held at -0.2 before, zeros sent just before it read right by chance, so
+    # the run may open a few bits early, never late
+    decided_at = (90 + 1.2) * UI + START - t_en
+    assert decided_at - 8 * UI <= figures["acquire"] <= decided_at + UI / 32
+
+
+def test_wake_up_window_errors_and_no_clean_run():
+    t_en = 40 * UI + START
+    time, value = received(520)
+    # bits 100, 200, 300 and 400 received inverted: no 128 in a row are clean, and the window
+    # of bits 328 to 455 holds one of them
+    for bit in range(100, 500, 100):
+        inside = np.abs(time - (START + (bit + 0.7 + 0.5) * UI)) < 0.5 * UI
+        value[inside] = -value[inside]
+    figures = wake_up(time, value, UI, START, t_en, 288 * UI, count=128)
+    assert figures["errors"] == 1
+    assert figures["acquire"] is None
+
+
+def test_wake_up_measured_window_must_be_covered():
+    time, value = received(300)
+    with pytest.raises(MeasureError, match="covers"):
+        wake_up(time, value, UI, START, 40 * UI, 200 * UI, count=128)
+
+
+def test_wake_prints_figures(tmp_path, capsys):
+    time, value = received(520, awake_at=100 * UI)
+    wave = tmp_path / "wave.txt"
+    np.savetxt(wave, np.column_stack([time, value]))
+    main(["wake", str(wave), "--start", str(START), "--t-en", str(40 * UI + START), "--after", str(300 * UI)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(printed["errors"]) == 0
+    assert 0 < float(printed["acquire_us"]) < 0.2
+
+
+# POWER-DOWN NODES
+def raw_text(names, kinds, rows):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+NAMES = ["time", "v(vdd)", "v(vpd)", "v(iin)", "v(xrx.xlane.xpath.in_dum)", "v(xrx.xlane.vbp)",
+         "v(m.xrx.xlane.xm1.msky130_fd_pr__pfet_01v8#body)", "v(xrx.other)", "v(outp)", "i(vdd)"]
+KINDS = ["time"] + ["voltage"] * 8 + ["current"]
+
+
+def margins(rows, tmp_path):
+    path = tmp_path / "nodes.raw"
+    path.write_text(raw_text(NAMES, KINDS, rows))
+    vectors, kinds = read_raw(path)
+    return powerdown_margins(vectors, kinds, "xrx.xlane.", ["iin", "outp"], ["iin", "xrx.xlane.xpath.in_dum"])
+
+
+def test_powerdown_margins_read_every_lane_node(tmp_path):
+    rows = [[0, 1.8, 1.8, 0.01, 0.001, 1.79, 1.8, 2.5, 0.9, 5.0],
+            [1e-9, 1.8, 1.8, 0.02, 0.002, 1.7, 1.79, 2.5, 0.9, 5.0]]
+    found = margins(rows, tmp_path)
+    assert found["input"] == pytest.approx(0.02 - 1.8)
+    # a node outside the lane and a branch current over vdd do not count; the body node on vdd does
+    assert found["node"] == pytest.approx(0.0, abs=1e-12)
+    assert found["highest"] == "m.xrx.xlane.xm1.msky130_fd_pr__pfet_01v8#body"
+    assert found["nodes"] == 5
+
+
+def test_powerdown_margins_catch_a_node_over_vdd_and_an_input_over_vpd(tmp_path):
+    rows = [[0, 1.8, 1.8, 0.01, 0.001, 1.79, 1.8, 0.0, 0.9, 0.0],
+            [1e-9, 1.8, 1.8, 1.85, 0.002, 1.83, 1.79, 0.0, 0.9, 0.0]]
+    found = margins(rows, tmp_path)
+    assert found["input"] == pytest.approx(0.05)
+    assert found["node"] == pytest.approx(0.05)
+    assert found["highest"] == "iin"
+
+
+def test_nodes_prints_margins_to_the_microvolt(tmp_path, capsys):
+    rows = [[0, 1.8, 1.8, 0.01, 0.001, 1.8 + 1e-12, 1.8, 0.0, 0.9, 0.0]]
+    (tmp_path / "nodes.raw").write_text(raw_text(NAMES, KINDS, rows))
+    main(["nodes", str(tmp_path / "nodes.raw"), "--lane", "xrx.xlane.", "--ports", "iin", "outp",
+          "--inputs", "iin", "xrx.xlane.xpath.in_dum"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["margin_mv"] == "0"
+    assert printed["node_mv"] == "0"
+    assert float(printed["input_mv"]) == pytest.approx(-1790)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Title: x\nNo. Variables: 1\n", "not an ASCII raw"),
+    ("Flags: complex\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\t1\n", "complex"),
+    ("Flags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t1\n", "values for"),
+    ("Flags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\tx\n", "unreadable value"),
+])
+def test_garbled_raw_files_fail(tmp_path, text, message):
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_raw(path)
+
+
+def test_missing_vectors_fail(tmp_path):
+    rows = [[0, 1.8, 1.8, 0.01, 0.001, 1.79, 1.8, 0.0, 0.9, 0.0]]
+    path = tmp_path / "nodes.raw"
+    path.write_text(raw_text(NAMES, KINDS, rows))
+    vectors, kinds = read_raw(path)
+    with pytest.raises(MeasureError, match="no vector for outn"):
+        powerdown_margins(vectors, kinds, "xrx.xlane.", ["outn"], ["iin"])
+    with pytest.raises(MeasureError, match="no node under"):
+        powerdown_margins(vectors, kinds, "xrx.absent.", [], ["iin"])

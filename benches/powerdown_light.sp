@@ -1,0 +1,24 @@
+* Alfrin lane in power-down with 20 uA of light: inputs under vpd, no lane node over vdd
+.include cells/receiver.spice
+.include cells/lane.spice
+Xrx iin vpd outp outn iref en vdd 0 receiver
+.include benches/surroundings.sp
+Vdd vdd 0 {vdd}
+Ilight vpd pd dc 20u
+* en from 1.8 V logic through 1 kOhm: the lane runs, then powers down at 1 us
+Ven en_drv 0 PWL(0 1.8 0.9999u 1.8 1.0001u 0)
+Ren en_drv en 1k
+* With the default tolerances a settled node wanders by a few tenths of a millivolt about
+* its value, which is the size of what this bench looks for; these hold it to a microvolt.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+.control
+set num_threads=1
+* Only the settled end of the run is kept, 17 us after en falls: the post script reads
+* every node from it. The entry itself kicks some nodes a few millivolts over vdd for
+* about a nanosecond through the switches' overlap, which no row judges.
+tran 10n 20u 18u 10n
+set filetype=ascii
+write nodes.raw
+.endc
+.end

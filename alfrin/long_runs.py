@@ -21,7 +21,7 @@ CORNERS = ["tt", "ss_cold"]
 BUILD = Path("build/long_runs")
 DOCUMENT = Path("doc/long_runs.md")
 COMMAND = "make eye-after-data"
-JOBS = 3
+JOBS = 2                        # both long runs at once, the model benches after them
 
 EYE_FIGURES = [
     ("height_mv", "Eye height (mV)"),
@@ -32,9 +32,11 @@ EYE_FIGURES = [
     ("dcd_ps", "Duty-cycle distortion (ps)"),
 ]
 MODEL_FIGURES = [
-    ("residual_mv", "Model standing DOC error (mV)"),
-    ("wander_mv", "Model baseline wander (mV)"),
-    ("dcd_ps", "Model duty-cycle distortion (ps)"),
+    ("prbs7_mean_mv", "Model output mean (mV)"),
+    ("prbs7_dcd_ps", "Model duty-cycle distortion (ps)"),
+    ("residual_mv", "Model standing DOC error, PRBS15 (mV)"),
+    ("wander_mv", "Model baseline wander, PRBS15 (mV)"),
+    ("dcd_ps", "Model duty-cycle distortion, PRBS15 (ps)"),
 ]
 
 RUNS_IN = re.compile(r"runs in (\S+)\s*$")
@@ -207,8 +209,12 @@ def document(eyes, models, version, stamp, config=CONFIG):
         "error once no current is left in R_int. The duty-cycle distortion is the mean falling zero crossing",
         "less the mean rising one over bits 8 to 127, so a one lasts a bit period plus this figure.",
         "",
-        f"The model's baseline wander and duty-cycle distortion are what `signoff sim {config} {MODEL_BENCH}",
-        "--corner CORNER` printed at the same corner.",
+        f"The model's figures are what `signoff sim {config} {MODEL_BENCH} --corner CORNER` printed at the",
+        "same corner. Its output mean and duty-cycle distortion come from the same pattern as the transistor",
+        "run, 473 periods of PRBS7 from the loop settled on DC light and then one more period. Its PRBS15",
+        "figures are the model's own long record. PRBS7's extra one already puts 1/127 of the swing on the",
+        "mean, nearly all of the standing error that the DOC loop needs, so the crossings move little. PRBS15",
+        "has one extra one in 32767 bits, and there the crossings must supply all of it.",
     ]
     return "\n".join(lines) + "\n"
 

@@ -19,6 +19,8 @@ SIGMA_BAND = (10e3, 10e9)       # Hz, rms noise at the linear output for the Q e
 Q_TARGET = 7.03                 # BER 1e-12
 POINTS_PER_DECADE = 200
 FIT_BAND = (1e6, 800e6)         # Hz, where each stage's two poles are fitted
+LONG_RUN_ORDER = 7              # the pattern of the eye_after_data bench
+LONG_RUN_PERIODS = 473          # its periods before the measured one
 
 
 class ModelError(ValueError):
@@ -337,6 +339,19 @@ def run_record(receiver, bits, data, data_mean, light_pp, light=AVERAGE_LIGHT, d
     return Record(total, limit * np.tanh(total / limit), correction)
 
 
+def long_run_record(receiver, samples=32, light_pp=20e-6, bit_period=1 / BIT_RATE):
+    """The record of the eye_after_data bench: PRBS7 from the loop settled on DC light.
+
+    PRBS7 carries one extra one in 127 bits, which by itself holds nearly all of the
+    standing error at the sense nodes. The crossings make up only the rest, so this
+    record's distortion is far smaller than that of PRBS15 and is not comparable with it.
+    """
+    bits = prbs(LONG_RUN_ORDER, 2**LONG_RUN_ORDER - 1)
+    data, data_mean = forward_record(receiver, bits, samples, bit_period)
+    return bits, run_record(receiver, bits, data, data_mean, light_pp, periods=LONG_RUN_PERIODS + 1,
+                            bit_period=bit_period)
+
+
 def scalar_interpolation(x, y):
     """np.interp for one value at a time, without numpy's call overhead in the record loop."""
     x, y = [float(value) for value in x], [float(value) for value in y]
@@ -486,6 +501,8 @@ def assess(receiver, bit_count=32767, samples=32, light_pp=20e-6):
     dcd_added = duty_cycle_distortion(shifted.limited, samples, bit_period) - dcd
     q, _ = eye_q(main.linear, bits, sigma)
 
+    _, long_run = long_run_record(receiver, samples, light_pp, bit_period)
+
     return {
         "zt_dbohm": zt_db,
         "bw_mhz": bandwidth / 1e6,
@@ -499,6 +516,8 @@ def assess(receiver, bit_count=32767, samples=32, light_pp=20e-6):
         "residual_mv": residual * 1e3,
         "dcd_ps": dcd * 1e12,
         "dcd_ps_per_mv": dcd_added / added * 1e9,
+        "prbs7_mean_mv": float(long_run.limited.mean()) * 1e3,
+        "prbs7_dcd_ps": duty_cycle_distortion(long_run.limited, samples, bit_period) * 1e12,
         "sigma_mv": sigma * 1e3,
         "q_factor": q,
         "q_ber_log10": log10_ber(q),

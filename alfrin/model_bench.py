@@ -16,6 +16,8 @@ BENCHES = Path("benches")
 # residual_dc_mv     the same with DC light alone
 # dcd_ps             mean falling crossing less mean rising one, so a one lasts a bit period plus this
 # dcd_ps_per_mv      its change per millivolt of standing error added by a DAMC offset
+# prbs7_mean_mv      mean of the limited output over eye_after_data's record of PRBS7
+# prbs7_dcd_ps       duty-cycle distortion over that record
 # sigma_mv           rms noise at the linear output, 10 kHz to 10 GHz
 # q_factor           Q-factor estimate from the eye's inner levels before the limit and sigma_mv
 # q_ber_log10        log10 of the bit error rate that the Q-factor estimate gives
@@ -24,7 +26,8 @@ BENCHES = Path("benches")
 # excess_deg         the DOC loop's phase lag beyond its first pole at 50 kHz, which sets its second pole
 FIGURES = ["fl_khz", "chain_fl_khz", "zt_dbohm", "chain_zt_dbohm", "bw_mhz", "chain_bw_mhz", "irn_na",
            "loop_gain", "excess_deg", "swing_mv", "wander_mv", "residual_mv", "residual_dc_mv",
-           "dcd_ps", "dcd_ps_per_mv", "sigma_mv", "q_factor", "q_ber_log10", "sens_uapp", "iavg_max_ua"]
+           "dcd_ps", "dcd_ps_per_mv", "prbs7_mean_mv", "prbs7_dcd_ps",
+           "sigma_mv", "q_factor", "q_ber_log10", "sens_uapp", "iavg_max_ua"]
 
 
 class BenchError(RuntimeError):

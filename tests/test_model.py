@@ -233,6 +233,34 @@ def test_record_standing_error_and_its_duty_cycle_distortion():
     assert 0.2 * UI / swing < per_volt < 2 * UI / swing
 
 
+def hard_limit_dcd(standing, limit, order):
+    # A PRBS of 2^n - 1 bits has one extra one and 2^(n-2) runs of ones. A hard limit holds
+    # its mean at standing when limit (1 + 2^(n-1) d / T) / (2^n - 1) = standing.
+    count = 2**order - 1
+    return UI * (count * standing / limit - 1) / 2 ** (order - 1)
+
+
+def test_long_run_record_keeps_the_pattern_excess():
+    # flat tops: a 1.5 V linear swing into a 0.3 V limit, edges over several samples
+    rx = receiver(Section(1.5e5, 1e-9, 0.0), loop(admittance=0.02, pole_hz=5e3))
+    rx.limit = 0.3
+    bits, record = model.long_run_record(rx)
+    assert len(bits) == 127
+    standing = record.limited.mean()
+    dc_sense, _ = rx.operating_point()
+    assert standing == pytest.approx(dc_sense, rel=0.05)
+    dcd = model.duty_cycle_distortion(record.limited, 32, UI)
+    # 41 ps here; a PRBS15 record of the same receiver needs 79 ps
+    assert dcd == pytest.approx(hard_limit_dcd(standing, 0.3, 7), rel=0.08)
+
+    bits = prbs(15, 32767)
+    data, mean = model.forward_record(rx, bits, 32)
+    record = model.run_record(rx, bits, data, mean, 20e-6)
+    standing = record.limited.mean()
+    dcd = model.duty_cycle_distortion(record.limited, 32, UI)
+    assert dcd == pytest.approx(hard_limit_dcd(standing, 0.3, 15), rel=0.08)
+
+
 # BLOCK RESULTS
 def test_case_gives_the_chain_cutoff():
     rx = model.receiver_from_blocks(CASES / "tt")

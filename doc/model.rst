@@ -76,6 +76,10 @@ With data the limit passes only about a tenth of a linear offset to the sense no
 loop settles about ten times slower than its small-signal cutoff suggests. The first two
 periods (164 us) are left for it.
 
+A second record follows the ``eye_after_data`` bench, so that its figures can be set beside the
+transistor chain's. It runs 473 periods of PRBS7 from the loop settled on DC light and measures
+the next one.
+
 ========================  ===========================================================================
 Figure                    Meaning
 ========================  ===========================================================================
@@ -84,12 +88,69 @@ Figure                    Meaning
 ``residual_dc_mv``        the same with DC light alone
 ``dcd_ps``                mean falling crossing less mean rising one; a one lasts a bit period plus this
 ``dcd_ps_per_mv``         change of ``dcd_ps`` per millivolt of standing error added by a DAMC offset
+``prbs7_mean_mv``         mean of the limited output over the measured period of the PRBS7 record
+``prbs7_dcd_ps``          ``dcd_ps`` over the same period
 ``sigma_mv``              rms noise at the linear output from 10 kHz to 10 GHz
 ``q_factor``              Q-factor estimate from the inner levels before the limit, threshold at zero
 ``q_ber_log10``           log10 of 0.5 erfc(Q / sqrt 2), the Q-factor estimate's bit error rate
 ``sens_uapp``             peak-to-peak light at 10 uA average where the Q-factor estimate reaches 7.03
 ``iavg_max_ua``           average light whose correction current the DOC loop's range still covers
 ========================  ===========================================================================
+
+Duty-cycle distortion against the long run
+------------------------------------------
+
+The model used to set its PRBS15 distortion beside the transistor chain's after 150 us of
+PRBS7 (the Eye after a long data record table). It read 19.7 ps against 4.3 ps at tt and
+27.5 ps against 0.6 ps at ss_cold, while its standing DOC error agreed within 5 %. The model
+figures are from ``signoff sim signoff/alfrin.toml model --corner tt`` and ``--corner
+ss_cold`` before the PRBS7 record was added.
+
+The difference lies in the equation that turns the standing error into timing. The DOC loop
+holds the mean of the limited output at the standing error e that its correction current
+needs. A pattern of N bits with n1 ones, n0 zeros and R runs of ones, limited to +-V_L, with
+every one lengthened by d, has the mean
+
+    mean = V_L (n1 - n0 + 2 R d / T) / N
+
+so a hard limit needs d = T (N e / V_L - (n1 - n0)) / (2 R).
+
+- PRBS15 has N = 32767, one extra one and R = 8192, which gives d = 2 T e / V_L, about 38 ps
+  at tt. The tanh's sloped tops carry about half of e, and the model read 19.7 ps.
+- PRBS7 has N = 127 and R = 32. Its extra one puts V_L / 127 on the mean, 5.4 mV at tt against
+  an e of 5.4 mV, so d = T (127 e / V_L - 1) / 64 is a few picoseconds and may have either sign.
+
+The PRBS15 figure was right for its own pattern, but it was compared with a run of another.
+The model now runs the long run's pattern as well and prints ``prbs7_mean_mv`` and
+``prbs7_dcd_ps``, which the Eye after a long data record table sets beside the transistors'.
+On that record the model reads 0.65 ps at tt and -1.85 ps at ss_cold (``signoff sim
+signoff/alfrin.toml model``, the same two corners), and its output mean 5.38 and 5.72 mV. The
+PRBS15 figures stay the model's estimate for balanced data.
+
+The edge rate at the zero crossing and the limited level were checked on the short ``eye``
+run, whose loop stays where DC light left it (``signoff sim signoff/alfrin.toml eye --corner
+tt`` and ``--corner ss_cold``, ``wave.txt``, bits 8 to 127). The model side is the same
+pattern with its correction held at the DC operating point.
+
+=================================  =========  =========  ==============  ==============
+Figure                             Chain, tt  Model, tt  Chain, ss_cold  Model, ss_cold
+=================================  =========  =========  ==============  ==============
+Slope at the zero crossing (V/ns)  3.2        4.1        4.9             9.0
+Level at the eye centre (mV)       604        663        663             773
+Distortion, loop held (ps)         -0.7       2.6        -6.7            1.2
+=================================  =========  =========  ==============  ==============
+
+Both differ, and neither made the gap:
+
+- The tanh follows the whole linear gain, so its edge at zero is the linear one, which grows
+  with the transimpedance. In the chain every cell limits its own edge.
+- V_L is the peak-to-peak of ``limiter_chain``'s output, overshoot included, with that
+  bench's lighter load and tails about 4 % stronger than the bias block's. It sits 10 % above
+  the chain's level at tt and 17 % at ss_cold.
+- With V_L set by hand to give the chain's levels (0.62 and 0.66 V), the PRBS7 record reads
+  2.9 ps at tt and 2.2 ps at ss_cold, within 2 ps of the figures above.
+
+Both still weigh on the PRBS15 figures, where the crossings carry the whole standing error.
 
 Results
 -------

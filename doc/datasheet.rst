@@ -210,7 +210,9 @@ the model table above:
 The transistor chain with the extracted DOC loop was also run through 150 µs of PRBS7 before
 the eye was measured (``make eye-after-data``, the Eye after a long data record table). At tt
 and ss_cold the eye and the bit errors agree with the short ``eye`` runs. The standing error
-there is 5.3 and 5.5 mV and the duty-cycle distortion 4.3 and 0.6 ps, less than the model's.
+there is 5.3 and 5.5 mV and the duty-cycle distortion 4.3 and 0.7 ps. PRBS7's one extra one in
+127 bits puts nearly all of that standing error on the output mean by itself, so the crossings
+move far less than with PRBS15. The model run on the same PRBS7 record reads 0.6 and -1.9 ps.
 
 Planted faults
 --------------

@@ -494,3 +494,99 @@ Simulator traps
   parameter, so the MIM low-corner bench swaps the header's parameter files.
 - Vectors made before an ``op`` are not seen after it, so the headroom bench keeps its worst
   cases in control variables.
+
+Lane nodes over vdd in power-down
+---------------------------------
+
+The first ``powerdown_light`` deck read every lane node from a transient at the default
+tolerances and found nodes 0.05 to 0.32 mV over ``vdd`` at every corner. The nodes were the
+bodies of PMOS devices tied to ``vdd`` and ``vbp``, which the switch pulls to ``vdd``. With the
+default ``reltol`` a settled node wanders by a few tenths of a millivolt, the size of what the
+bench looks for. An ``.op`` of the same state and a transient at tight tolerances put the true
+excess under 0.3 uV. The deck now runs at ``reltol=1e-6``, and prints its margins to 1 uV, so a
+node held on ``vdd`` reads 0.
+
+When ``en`` falls, the inner ``run`` node and the rail switch's body rise up to 3 mV over
+``vdd`` for about 1 ns through the switches' overlap. The bench judges the settled state from
+17 us after ``en`` falls, so the row does not see this spike. It is far too short and small to
+stress a device.
+
+Model distortion against the long run
+-------------------------------------
+
+The model's duty-cycle distortion read 19.5 ps against the transistors' 4.3 ps at tt, and
+27.5 ps against 0.6 ps at ss_cold, while the standing error agreed within 5 %. The model's
+figure came from its PRBS15 record and the transistors' from PRBS7. The DOC loop holds the
+mean of the limited output at the standing error, and PRBS7's extra one in 127 bits already
+puts about 5.4 mV on that mean at tt, nearly all of it. The crossings then hardly move. With
+PRBS15 the whole error must come from longer ones. The model now runs the long run's own
+PRBS7 record as well, and reads 0.65 and -1.85 ps at the two corners. The model note gives the
+relation and the two smaller model errors, in the limited level and the edge rate, that were
+found on the way.
+
+The first known-answer test of that relation divided by 2^n rather than 2^(n-1), because
+PRBS-n has 2^(n-2) runs of ones, and failed at 39 against 21 ps until it was corrected.
+
+What the rail switch costs
+--------------------------
+
+The TIA rail opens in power-down through a 300 um ``pfet_01v8`` ahead of the rail filter's
+resistors. It carries both TIAs' 1.2 mA and drops 12 to 14 mV. We compared each bench with the
+switch and with the switch replaced by a 0 V source (``signoff sim signoff/alfrin.toml BENCH``
+at each corner, with and without):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 16
+
+   * - Figure, with / without the switch
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Switch drop (mV)
+     - 12.7
+     - 12.0
+     - 11.9
+     - 13.8
+   * - Smallest tail VSD (V)
+     - 0.4977 / 0.4979
+     - 0.3676 / 0.3676
+     - 0.2762 / 0.2764
+     - 0.6401 / 0.6401
+   * - TIA cascode margin (mV)
+     - 164.6 / 164.5
+     - 82.0 / 81.9
+     - 191.5 / 191.3
+     - 179.8 / 179.6
+   * - TIA input device margin (mV)
+     - 50.0 / 49.1
+     - 50.2 / 49.2
+     - 71.5 / 70.8
+     - 57.4 / 56.6
+   * - Noise (nA rms)
+     - 47.87 / 47.84
+     - 53.02 / 52.99
+     - 44.97 / 44.94
+     - 47.96 / 47.94
+   * - Supply rejection (dB)
+     - -15.32 / -15.36
+     - -14.58 / -14.64
+     - -8.64 / -8.50
+     - -20.06 / -20.08
+   * - TIA pair ripple at 200 MHz (dB)
+     - -56.5 / -55.3
+     - -56.0 / -54.3
+     - -57.2 / -54.4
+     - -60.5 / -62.4
+
+The drop lowers the TIA current by about 6 uA, which moves the margins by a millivolt and the
+noise by 0.03 nA. The switch's resistance adds to the filter's 100 Ohm, so the TIA pair rejects
+ripple 1.2 to 2.8 dB better at three corners and 1.9 dB worse at ff_cold, still 28 dB inside
+its row. The chain's supply rejection moves by at most 0.06 dB for the worse (ss_hot) and
+gains 0.14 dB at ss_cold, its worst corner. At ff,
+100 C, 1.71 V the cascode margin goes from 103.2 to 103.0 mV and the input device margin from
+28.0 to 29.1 mV. Under mismatch at tt supply rejection reads -14.38 dB with the switch and
+-13.21 dB without. The TIA input pull-downs cost about 0.7 MHz of bandwidth and 0.03 nA of
+noise. The mirror switch moves the tails by 0.05 %, and the replica feed switch lowers ``vcas``
+by 2.5 mV.

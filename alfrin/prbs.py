@@ -54,6 +54,7 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--name", required=True)
     parser.add_argument("--order", type=int, default=7)
+    parser.add_argument("--seed", type=lambda text: int(text, 0), help="register start, all ones by default")
     parser.add_argument("--bits", type=int, default=128)
     parser.add_argument("--rate", type=float, default=400e6)
     parser.add_argument("--low", type=float, default=0.0)
@@ -62,7 +63,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=2e-9, help="centre of the first edge")
     args = parser.parse_args(argv)
 
-    bits = prbs(args.order, args.bits)
+    bits = prbs(args.order, args.bits, args.seed)
     points = nrz_points(bits, 1 / args.rate, args.low, args.high, args.edge, args.start)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     write_source(args.out, args.name, points)

@@ -3,9 +3,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
-BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block model
+BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block model \
+           lane_isolation two_lane_data
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
-            build/stimulus/prbs7_400_long.sp
+            build/stimulus/prbs7_400_long.sp build/stimulus/two_lane_victim.sp build/stimulus/two_lane_aggressor.sp
 LAYOUT := build/layout/doc_loop.gds
 
 .PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings eye-after-data datasheet clean
@@ -27,6 +28,15 @@ build/stimulus/prbs7_400_late.sp: alfrin/prbs.py
 # 473 periods of PRBS7 (150.18 us), then the 128 bits that the eye measures
 build/stimulus/prbs7_400_long.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_long --rate 400e6 --start 2e-9 --bits 60199
+
+# Two lanes: the victim at 5 uApp on 10 uA, and the aggressor at 40 uApp on another sequence,
+# half a bit later and running past the victim's last bit
+build/stimulus/two_lane_victim.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_victim --rate 400e6 --start 2e-9 --low 7.5e-6 --high 12.5e-6
+
+build/stimulus/two_lane_aggressor.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12345 \
+	  --bits 136 --low 0 --high 40e-6
 
 # LAYOUT
 layout: $(LAYOUT)

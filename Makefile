@@ -30,12 +30,13 @@ build/stimulus/prbs7_400_long.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_long --rate 400e6 --start 2e-9 --bits 60199
 
 # Two lanes: the victim at 5 uApp on 10 uA, and the aggressor at 40 uApp on another sequence,
-# half a bit later and running past the victim's last bit
+# half a bit later and running past the victim's last bit. The aggressor's register start gives
+# 8 ones in its first 16 bits, which the two-lane power is averaged over.
 build/stimulus/two_lane_victim.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_victim --rate 400e6 --start 2e-9 --low 7.5e-6 --high 12.5e-6
 
 build/stimulus/two_lane_aggressor.sp: alfrin/prbs.py
-	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12345 \
+	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12360 \
 	  --bits 136 --low 0 --high 40e-6
 
 # LAYOUT

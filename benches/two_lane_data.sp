@@ -6,9 +6,11 @@ Xlight vpd pd light_victim
 Xlight_b vpd pd_b light_aggressor
 
 * ENABLES
-* Edges of 200 ps from 10 to 90 %. The aggressor's en falls in victim bit 40 and rises in bit 88.
+* Edges of 200 ps from 10 to 90 %. The aggressor's en falls in victim bit 16 and rises in
+* bit 40. Its tails wake only as vbp slews down from vdd, about 250 ns at tt, and an early
+* rise keeps most of that current ramp inside the victim's bits.
 Ven_a drive_a 0 1.8
-Ven_b drive_b 0 PWL(0 1.8 102n 1.8 102.25n 0 222n 0 222.25n 1.8)
+Ven_b drive_b 0 PWL(0 1.8 42n 1.8 42.25n 0 102n 0 102.25n 1.8)
 
 .control
 set num_threads=1
@@ -20,18 +22,18 @@ wrdata wave.txt diff
 
 * POWER WITH BOTH LANES RUNNING
 let supply = v(vdd) * i(Vmeter)
-meas tran supply_avg avg supply from=2n to=102n
-meas tran vref avg v(iref) from=2n to=102n
+meas tran supply_avg avg supply from=2n to=42n
+meas tran vref avg v(iref) from=2n to=42n
 let power_mw = (supply_avg + 20e-6 * vref) * 1e3
 echo "power_mw = $&power_mw"
 
 * AGGRESSOR'S MODE CHANGE
-meas tran supply_on avg i(Vmeter) from=2n to=102n
-meas tran supply_off avg i(Vmeter) from=190n to=222n
+meas tran supply_on avg i(Vmeter) from=2n to=42n
+meas tran supply_off avg i(Vmeter) from=80n to=102n
 let supply_step_ma = (supply_on - supply_off) * 1e3
 echo "supply_step_ma = $&supply_step_ma"
 meas tran vpd_level find v(vpd) at=1n
-meas tran iin_b_max max v(iin_b) from=102n to=336n
+meas tran iin_b_max max v(iin_b) from=42n to=336n
 let aggressor_iin_margin_mv = (vpd_level - iin_b_max) * 1e3
 echo "aggressor_iin_margin_mv = $&aggressor_iin_margin_mv"
 

@@ -117,7 +117,7 @@ corners, and the receiver amplifies the difference by up to 18.5 dB (ss_cold, 1 
 | Folder | What it holds |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the top `receiver` with its `signal_path` |
-| `benches/` | ngspice testbenches run by `signoff`, and `fixture.sp`, the photodiode, reference and loads they share |
+| `benches/` | ngspice testbenches run by `signoff`, `fixture.sp` with the photodiode, reference and loads they share, and `two_lane_fixture.sp`, which adds a second lane's photodiode and loads and the supply's package for the two-lane benches |
 | `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye and step measurements, the behavioural model and its bench, the long runs, report, plots and datasheet |
 | `sizing/` | One sizing script a block |
 | `layout/` | The Magic script that draws the DOC loop, and the script of its picture |

@@ -32,10 +32,11 @@ meas tran supply_on avg i(Vmeter) from=2n to=42n
 meas tran supply_off avg i(Vmeter) from=80n to=102n
 let supply_step_ma = (supply_on - supply_off) * 1e3
 echo "supply_step_ma = $&supply_step_ma"
+* A positive figure forward-biases the aggressor's photodiode.
 meas tran vpd_level find v(vpd) at=1n
 meas tran iin_b_max max v(iin_b) from=42n to=336n
-let aggressor_iin_margin_mv = (vpd_level - iin_b_max) * 1e3
-echo "aggressor_iin_margin_mv = $&aggressor_iin_margin_mv"
+let aggressor_iin_over_vpd_mv = (iin_b_max - vpd_level) * 1e3
+echo "aggressor_iin_over_vpd_mv = $&aggressor_iin_over_vpd_mv"
 
 * SUPPLY AT THE PIN
 meas tran vdd_rest find v(vdd) at=1n

@@ -4,9 +4,10 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block \
-           powerdown powerdown_light wake_up model
+           powerdown powerdown_light wake_up lane_isolation two_lane_data model
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
-            build/stimulus/prbs7_400_long.sp build/stimulus/prbs7_400_wake.sp
+            build/stimulus/prbs7_400_long.sp build/stimulus/prbs7_400_wake.sp \
+            build/stimulus/two_lane_victim.sp build/stimulus/two_lane_aggressor.sp
 LAYOUT := build/layout/doc_loop.gds
 
 .PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings eye-after-data datasheet clean
@@ -32,6 +33,16 @@ build/stimulus/prbs7_400_long.sp: alfrin/prbs.py
 # 16510 bits (130 periods of PRBS7) up to 41.277 us, where the wake-up bench measures 128 bits
 build/stimulus/prbs7_400_wake.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_wake --rate 400e6 --start 2e-9 --bits 16642
+
+# Two lanes: the victim at 5 uApp on 10 uA, and the aggressor at 40 uApp on another sequence,
+# half a bit later and running past the victim's last bit. The aggressor's register start gives
+# 8 ones in its first 16 bits, which the two-lane power is averaged over.
+build/stimulus/two_lane_victim.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_victim --rate 400e6 --start 2e-9 --low 7.5e-6 --high 12.5e-6
+
+build/stimulus/two_lane_aggressor.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12360 \
+	  --bits 136 --low 0 --high 40e-6
 
 # LAYOUT
 layout: $(LAYOUT)

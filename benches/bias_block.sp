@@ -6,7 +6,7 @@ Iref 0 iref dc 20u
 Rref iref 0 1Meg
 
 Xref iref vbn 0 bias_ref
-Xbias vbn vdd vbp vcas sleep vdd 0 bias_lane
+Xbias vbn vdd vbp vcas sleep clamp vdd 0 bias_lane
 
 * STAND-IN TAIL, 500 UA NOMINAL
 XMtail drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38

@@ -6,7 +6,7 @@ Iref 0 iref dc 20u
 Rref iref 0 5Meg
 Cref iref 0 1p
 Xref iref vbn 0 bias_ref
-Xbias vbn vdd vbp vcas sleep vdd 0 bias_lane
+Xbias vbn vdd vbp vcas sleep clamp vdd 0 bias_lane
 
 * SENSE DRIVE
 * The sense nodes sit at the buffer's output level {sense_cm}, and the correction outputs at

@@ -8,18 +8,18 @@ Rref iref 0 1Meg
 
 * BIAS AND RAIL
 Xref iref vbn 0 bias_ref
-Xbias vbn vdd vbp vcas sleep vdd 0 bias_lane
+Xbias vbn vdd vbp vcas sleep clamp vdd 0 bias_lane
 Xfilter vdd sleep vdd_tia 0 rail_filter
 
 * SIGNAL TIA AND PHOTODIODE
 Ipd vpd pd dc 10u ac 1
 Cpd pd vpd 200f
 Rpd pd in_sig 50
-Xsig in_sig out_sig vcas sleep vdd_tia 0 tia
+Xsig in_sig out_sig vcas clamp vdd_tia 0 tia
 
 * DUMMY TIA
 XCdummy in_dum vpd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xdum in_dum out_dum vcas sleep vdd_tia 0 tia
+Xdum in_dum out_dum vcas clamp vdd_tia 0 tia
 
 * FIRST LIMITER INPUT STAND-IN
 XLsig vdd out_sig vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32

@@ -15,7 +15,7 @@ Ven_b drive_b 0 PWL(0 1.8 42n 1.8 42.25n 0 102n 0 102.25n 1.8)
 .control
 set num_threads=1
 set wr_singlescale
-save outp outn outp_b outn_b iin_b vpd vdd iref i(Vmeter) xrx.xlane_b.xdoc.drainp xrx.xlane_b.xdoc.drainn
+save outp outn outp_b outn_b iin_b xrx.xlane_b.xpath.in_dum vpd vdd iref i(Vmeter) xrx.xlane_b.xdoc.drainp xrx.xlane_b.xdoc.drainn
 tran 10p 336n 0 10p
 let diff = v(outp) - v(outn)
 wrdata wave.txt diff
@@ -35,8 +35,13 @@ echo "supply_step_ma = $&supply_step_ma"
 * A positive figure forward-biases the aggressor's photodiode.
 meas tran vpd_level find v(vpd) at=1n
 meas tran iin_b_max max v(iin_b) from=42n to=336n
-let aggressor_iin_over_vpd_mv = (iin_b_max - vpd_level) * 1e3
-echo "aggressor_iin_over_vpd_mv = $&aggressor_iin_over_vpd_mv"
+meas tran dummy_b_max max v(xrx.xlane_b.xpath.in_dum) from=42n to=336n
+let aggressor_iin_mv = (iin_b_max - vpd_level) * 1e3
+let aggressor_dummy_mv = (dummy_b_max - vpd_level) * 1e3
+let aggressor_input_mv = max(aggressor_iin_mv, aggressor_dummy_mv)
+echo "aggressor_iin_mv = $&aggressor_iin_mv"
+echo "aggressor_dummy_mv = $&aggressor_dummy_mv"
+echo "aggressor_input_mv = $&aggressor_input_mv"
 
 * SUPPLY AT THE PIN
 meas tran vdd_rest find v(vdd) at=1n

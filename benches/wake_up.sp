@@ -24,5 +24,13 @@ set wr_singlescale
 tran 1n 41.61u 0 1n
 let diff = v(outp) - v(outn)
 wrdata wave.txt diff
+
+* INPUTS AGAINST VPD
+* from en rising, the photodiode must stay reverse-biased while the lane wakes
+meas tran iin_max max v(iin) from=1.277u to=41.27u
+meas tran dummy_max max v(xrx.xlane.xpath.in_dum) from=1.277u to=41.27u
+meas tran vpd_level find v(vpd) at=1u
+let input_mv = (max(iin_max, dummy_max) - vpd_level) * 1e3
+echo "input_mv = $&input_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bias_lane vbn en vbp vcas sleep vdd vss
+.subckt bias_lane vbn en vbp vcas sleep clamp vdd vss
 
 * ENABLE
 * sleep, high in power-down, drives the switches of the signal path; run drives the ones here.
@@ -27,9 +27,19 @@ XM1 vcas vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 nf=1 ad=0.1276 a
 XC2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.8 pF
 XMS4 vcas sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascodes off in power-down: no current there, so a small device; off, it leaks picoamperes from 24 uA
 
+* INPUT CLAMP
+* clamp holds both TIA inputs at vss in power-down and after it until vcas is up. Released
+* with sleep, an input rose up to 0.19 V over vpd on wake-up, pulled up through R_F by an
+* output whose cascode was still off. run sets it at once on the way down.
+XMC1P clamp vcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so vcas trips it early
+XMC2P clamp run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC1N clamp vcas stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2N stack run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * WIRES
 Cw_vbn vbn vss 5f ; wire estimate
 Cw_vbp vbp vss 50f ; wire estimate
 Cw_vcas vcas vss 20f ; wire estimate
 Cw_sleep sleep vss 10f ; wire estimate
+Cw_clamp clamp vss 5f ; wire estimate
 .ends bias_lane

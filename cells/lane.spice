@@ -1,6 +1,6 @@
 .subckt lane iin vpd outp outn vbn en vdd vss
-Xbias vbn en vbp vcas sleep vdd vss bias_lane
-Xpath iin vpd outp outn c1p c1n vbp vcas sleep vdd vss signal_path
+Xbias vbn en vbp vcas sleep clamp vdd vss bias_lane
+Xpath iin vpd outp outn c1p c1n vbp vcas sleep clamp vdd vss signal_path
 
 * DC-OFFSET CANCELLATION
 Xdoc outp outn c1p c1n vbp vdd vss doc_loop
@@ -9,17 +9,18 @@ Xdoc outp outn c1p c1n vbp vdd vss doc_loop
 Cw_vbn vbn vss 10f
 Cw_en en vss 5f
 Cw_sleep sleep vss 20f
+Cw_clamp clamp vss 10f
 .ends lane
 
 * Everything but the lane bias and the DOC loop, so that a bench can open the loop at its sense inputs.
-.subckt signal_path iin vpd outp outn c1p c1n vbp vcas sleep vdd vss
+.subckt signal_path iin vpd outp outn c1p c1n vbp vcas sleep clamp vdd vss
 
 * SUPPLY
 Xrail vdd sleep vdd_tia vss rail_filter
 
 * PSEUDO-DIFFERENTIAL TIA PAIR
-Xtia_sig iin tia_sig vcas sleep vdd_tia vss tia
-Xtia_dum in_dum tia_dum vcas sleep vdd_tia vss tia
+Xtia_sig iin tia_sig vcas clamp vdd_tia vss tia
+Xtia_dum in_dum tia_dum vcas clamp vdd_tia vss tia
 * dummy input: 2 fF/um^2 on (w + 0.15)(l + 0.15) gives 200 fF, the bench photodiode's value
 Xcdum in_dum vpd sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 

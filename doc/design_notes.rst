@@ -590,3 +590,34 @@ gains 0.14 dB at ss_cold, its worst corner. At ff,
 -13.21 dB without. The TIA input pull-downs cost about 0.7 MHz of bandwidth and 0.03 nA of
 noise. The mirror switch moves the tails by 0.05 %, and the replica feed switch lowers ``vcas``
 by 2.5 mV.
+
+TIA input over vpd on wake-up
+-----------------------------
+
+With the input clamps driven by ``sleep``, the two-lane data run showed the aggressor's ``iin``
+rising over ``vpd`` after its ``en`` came back 60 ns after falling: +22 mV at tt, +180 mV at
+ss_hot and +188 mV at ss_cold (``signoff sim signoff/alfrin.toml two_lane_data``). ``sleep``
+released both clamps and closed the rail switch within about 2 ns, while ``vcas`` rose through
+its 40 kOhm feed into 0.8 pF and held the cascode off for about 30 ns. The TIA output recovered
+with ``vdd_tia`` and pulled its input up through R_F. The dummy input rose too, to 1.40 V at
+ss_hot with no light, so the rail did it, not only the photocurrent. After 120 ns off the
+rail had sagged further and the peak stayed at 1.47 V at tt.
+
+A smaller ``vcas`` capacitor (about 8 fF) lowered the peak to 1.43 V at ss_hot but took the
+filtering off ``vcas``. The clamps now follow a separate node, ``clamp``, from a NAND of
+``run`` and ``vcas`` with a weak PMOS on the ``vcas`` side. It releases the inputs only once
+``vcas`` is up. A first version sensed ``vcas`` alone, which left the inputs free for tens of
+nanoseconds on the way down while ``vcas`` fell and the rail capacitance still held up the TIA
+outputs, and the aggressor's input reached 1.53 V at ss_hot. With ``run`` in the gate the
+clamps close at once. The input now peaks at 0.88 V at ss_hot and 0.78 V at ff_cold, its
+operating level, and the rows ``mode_change_inputs`` and ``wake_up_inputs`` hold it.
+
+Aggressor's tails wake slowly
+-----------------------------
+
+A lane's tails come back only as ``vbp`` slews down from ``vdd`` on the lane's 20 uA through
+the 1.8 pF MIM and the tails' gates, about 250 ns at tt, and the supply current is within 5 %
+of its final value about 260 ns after ``en`` rises. With the aggressor's ``en`` falling in
+victim bit 40 and rising in bit 88, the whole current ramp fell after the victim's last bit.
+The edges now sit in bits 16 and 40, so most of the ramp falls inside the measured bits. The
+victim's eye moved by less than 1 mV at every corner.

@@ -4,7 +4,9 @@ Design review
 R1 to R10 are the faults found in the plan before any circuit existed, from the requirements
 and the plan alone. S1 to S3 come from a second reading of the plan and the specification.
 C1 to C10 come from the crossings of the specification's ranges, from drawing the DOC loop and
-from the behavioural model.
+from the behavioural model. R12 to R14 come from the review of the second lane and the
+power-down mode before they were built (R11 and R15 concern the loss-of-signal detector, which
+is not built yet), and C11 from the two-lane runs.
 Each finding is a concrete failing case. The last column names the run that covers it and
 what it gave. "All corners" means tt, ss_hot, ss_cold and ff_cold of ``signoff run
 signoff/alfrin.toml``, run by ``.ci/run`` on 2026-12-20, where every chain bench simulates
@@ -207,3 +209,40 @@ crossings``.
        at tt). ``signoff run signoff/alfrin.toml``: it fails ``low_cutoff_cap_low`` (108.0 kHz
        at ss_cold). Model figures from ``signoff sim signoff/alfrin.toml model`` on a patched
        copy.
+   * - R12
+     - Waking a lane while data runs finds the DOC loop discharged, and with data its drive is
+       about half the limited swing, so it acquires more slowly than on DC light. The plan had
+       quoted 12 us of DOC settling where the crossings record 25.8 us.
+     - moderate
+     - Wake-up allows 40 us with data running throughout, and the run prints its time to
+       error-free data.
+     - ``wake_up`` row at every corner: 0 errors in the 128 bits from 40 us after ``en`` rises.
+       The first run of 128 error-free bits starts 0.63 to 0.86 us after ``en``, because the
+       limited data slice correctly long before the loop has settled.
+   * - R13
+     - With ``en`` low and ``vcas`` at ``vss``, 20 uA of light leaves ``iin`` through the pull-up
+       and R_F into ``vdd_tia``, which lifts it to about 2.1 V at 1.89 V, past the 1.95 V of the
+       models, and forward-biases the photodiode.
+     - moderate
+     - A 300 um PMOS switch opens the TIA rail, and matched 1 um NMOS switches clamp both TIA
+       inputs to ``vss``.
+     - ``powerdown_with_light`` at every corner: both inputs 1.69 V or more below ``vpd``, and
+       no lane node over ``vdd`` (0 mV, nodes held at ``vdd`` read exactly that).
+       ``powerdown_current``: 0.17 uA at worst (ff_cold) against 10 uA.
+   * - R14
+     - Two lanes with their detectors could not meet 14 mW at tt: 2 x 6.904 + 0.015 mW leaves
+       49 uA a detector.
+     - moderate
+     - Detector at most 100 uA, and two lanes with their detectors at most 14.4 mW at tt.
+     - ``two_lane_power``: 13.78 mW at tt for two lanes with no detector, measured in the
+       two-lane data run, which leaves 0.62 mW for two detectors of 0.36 mW.
+   * - C11
+     - The input clamps first followed ``sleep``. When a lane woke after 60 ns off, its rail
+       came back within a few nanoseconds while ``vcas`` took about 30 ns, so the TIA output
+       pulled the input up through R_F: the aggressor's ``iin`` rose 188 mV over ``vpd`` at
+       ss_cold, with the photodiode forward-biased.
+     - moderate
+     - The clamps follow ``clamp``, set by ``run`` at once on the way down and released only
+       once ``vcas`` trips a gate on the way up.
+     - ``mode_change_inputs`` in the two-lane data run and ``wake_up_inputs`` in the wake-up
+       run, every corner: each input stays below ``vpd``.

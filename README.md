@@ -1,33 +1,49 @@
 # Alfrin
 
-Alfrin is a 400 Mb/s optical receiver front end for SKY130. It takes photodiode current and
+Alfrin is a 400 Mb/s optical receiver front end for SKY130, in one lane (`receiver`) or in two
+lanes that share one bias reference (`dual_receiver`). Each lane takes photodiode current and
 delivers limited differential data to a lane sampler, with more than 90 dBohm of
-transimpedance. Its DC-offset cancellation (DOC) loop integrates on a differential active
-Miller capacitor (DAMC), which multiplies 14 pF of MIM per side by the gain of a small
-differential stage and so replaces the hundreds of picofarads that such a loop would otherwise
-need off chip. The technique comes from "A Fully Integrated SiGe Optical Receiver Using
-Differential Active Miller Capacitor for 4.25 Gb/s Fiber Channel Application".
+transimpedance, and each has its own power-down input `en`. Its DC-offset cancellation (DOC)
+loop integrates on a differential active Miller capacitor (DAMC), which multiplies 14 pF of MIM
+per side by the gain of a small differential stage and so replaces the hundreds of picofarads
+that such a loop would otherwise need off chip. The technique comes from "A Fully Integrated
+SiGe Optical Receiver Using Differential Active Miller Capacitor for 4.25 Gb/s Fiber Channel
+Application".
 
 ```
+ dual_receiver
+ iref ──[bias_ref]── vbn ──┬─────────────────────┐
+                           │                     │
+ iin_a, en_a ──────► lane A ──► outp_a, outn_a   lane B ◄── iin_b, en_b ──► outp_b, outn_b
+                     (vdd, vss and vpd are shared, nothing else)
+
+ lane
+ en ──[bias_lane]── vbp for every tail, vcas for the TIA cascodes, sleep and clamp
  iin ───[tia, signal]───┐
                         ├──► cell 1 ──► cell 2 ──► cell 3 ──► buffer ──┬──► outp, outn
  vpd ──┤MIM├─[tia, dummy]┘      ▲                                       │
                                 │ correction                      sense │
                           doc_loop: R_int ── DAMC ── gm_c ◄─────────────┘
-
- vdd ───[rail_filter]─── vdd_tia, both TIAs
- iref ──[bias]────────── vbp for every tail, vcas for the TIA cascodes
+ vdd ──[switch, rail_filter]── vdd_tia, both TIAs
 ```
 
-The two TIAs form a pseudo-differential pair: the signal TIA sees the photodiode, the dummy a
-200 fF MIM to `vpd`. Three resistor-loaded PMOS cells and a CML buffer limit the signal. The
-DOC loop senses the buffer output through 3.65 MOhm per side, integrates on the DAMC and
-steers a correction pair into cell 1's loads. It removes both the circuit offsets and the
-average photocurrent.
+`receiver` is `bias_ref` with one lane. The two TIAs form a pseudo-differential pair: the
+signal TIA sees the photodiode, the dummy a 200 fF MIM to `vpd`. Three resistor-loaded PMOS
+cells and a CML buffer limit the signal. The DOC loop senses the buffer output through
+3.65 MOhm per side, integrates on the DAMC and steers a correction pair into cell 1's loads. It
+removes both the circuit offsets and the average photocurrent.
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, every row at every
-corner with the schematic and the extracted DOC loop side by side, the behavioural model's
-long-record figures and the main curves.
+`bias_ref` is the NMOS diode that takes `iref`, and its filtered gate line `vbn` is all that
+the lanes share. Each lane's `bias_lane` mirrors `vbn` into its own PMOS diode for `vbp` and
+feeds its own `vcas` replica. With `en` low the lane's mirror branch and replica feed are cut,
+`vbp` goes to `vdd` and `vcas` to `vss`, so every tail stops. A series switch opens the TIA
+rail, and matched switches clamp both TIA inputs to `vss`, so a lit photodiode stays
+reverse-biased. The clamp is released only once `vcas` is up again, because a TIA whose
+cascode is still off lets its input follow the recovering rail. The other lane keeps running.
+
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, modes, every row at
+every corner with the schematic and the extracted DOC loop side by side, the two-lane figures,
+the behavioural model's long-record figures and the main curves.
 
 ## Results
 
@@ -100,13 +116,19 @@ the tests use and calls `make test`.
 
 ## Ports
 
+`receiver`:
+
 | Port | Direction | Description |
 |---|---|---|
 | `iin` | input | Photodiode anode; photocurrent flows into the receiver |
 | `vpd` | supply | Photodiode cathode return and the dummy MIM's bottom plate; keep it clean |
 | `outp`, `outn` | output | Limited differential data, `outp - outn` rises with light; 20 fF per side |
 | `iref` | input | 20 uA reference current into the receiver |
+| `en` | input | 1.8 V CMOS level on `vdd`; high runs the lane, low powers it down |
 | `vdd`, `vss` | supply | 1.71 to 1.89 V |
+
+`dual_receiver` has the same ports for each lane, with `_a` and `_b` after `iin`, `outp`,
+`outn` and `en`, and one `vpd`, `iref`, `vdd` and `vss` for both lanes.
 
 The photodiode cathode must return to `vpd`, not `vdd`. Ripple on `vpd` reaches the two TIA
 inputs through the photodiode and the dummy MIM, which differ by up to 13.6 % at the capacitor
@@ -116,8 +138,8 @@ corners, and the receiver amplifies the difference by up to 18.5 dB (ss_cold, 1 
 
 | Folder | What it holds |
 |---|---|
-| `cells/` | One SPICE subcircuit a block, and the top `receiver` with its `signal_path` |
-| `benches/` | ngspice testbenches run by `signoff`, `fixture.sp` with the photodiode, reference and loads they share, and `two_lane_fixture.sp`, which adds a second lane's photodiode and loads and the supply's package for the two-lane benches |
+| `cells/` | One SPICE subcircuit a block, and the tops `lane` (with its `signal_path`), `receiver` and `dual_receiver` |
+| `benches/` | ngspice testbenches run by `signoff`; `surroundings.sp` holds the photodiode, reference and loads they share, `fixture.sp` adds the receiver with `en` high, and `two_lane_fixture.sp` the two lanes with the supply's package |
 | `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye and step measurements, the behavioural model and its bench, the long runs, report, plots and datasheet |
 | `sizing/` | One sizing script a block |
 | `layout/` | The Magic script that draws the DOC loop, and the script of its picture |

@@ -1,14 +1,15 @@
 Alfrin datasheet
 ================
 
-Alfrin is a 400 Mb/s optical receiver front end for SKY130. It takes the current of an
+Alfrin is a 400 Mb/s optical receiver front end for SKY130, in one lane (``receiver``) or in two
+lanes that share one bias reference (``dual_receiver``). Each lane takes the current of an
 external photodiode and delivers limited differential data to a lane sampler, with at least
-90 dBΩ of transimpedance at every corner. Its DC-offset cancellation (DOC) loop integrates on a
-differential active Miller capacitor (DAMC), after "A Fully Integrated SiGe Optical Receiver
-Using Differential Active Miller Capacitor for 4.25 Gb/s Fiber Channel Application". The DAMC
-multiplies 15 pF of MIM per side by the gain of a small resistor-loaded pair, so the loop needs
-no external capacitor and still holds its low cutoff under 100 kHz. The loop removes the
-average photocurrent as well as the circuit offsets.
+90 dBΩ of transimpedance at every corner, and can be powered down by its own ``en`` pin. Its
+DC-offset cancellation (DOC) loop integrates on a differential active Miller capacitor (DAMC),
+after "A Fully Integrated SiGe Optical Receiver Using Differential Active Miller Capacitor for
+4.25 Gb/s Fiber Channel Application". The DAMC multiplies 15 pF of MIM per side by the gain of
+a small resistor-loaded pair, so the loop needs no external capacitor and still holds its low
+cutoff under 100 kHz. The loop removes the average photocurrent as well as the circuit offsets.
 
 Every block is a transistor-level SPICE subcircuit on the kit's devices. The DOC loop is drawn
 in Magic and every figure below that names the extracted DOC loop was simulated with its
@@ -25,8 +26,9 @@ Block diagram
                                    │ correction                      sense │
                              doc_loop: R_int ── DAMC ── gm_c ◄─────────────┘
 
-    vdd ───[rail_filter]─── vdd_tia, both TIAs
-    iref ──[bias]────────── vbp for every tail, vcas for the TIA cascodes
+    vdd ───[switch, rail_filter]─── vdd_tia, both TIAs
+    en ────[bias_lane]───── vbp for every tail, vcas for the TIA cascodes
+    iref ──[bias_ref]────── vbn, the only net that two lanes share besides the supplies
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -38,7 +40,8 @@ Block diagram
      - Shunt-feedback TIA, NMOS common source with cascode, res_high_po feedback. Used twice:
        the signal TIA sees the photodiode, the dummy a 200 fF MIM to ``vpd``.
    * - ``rail_filter``
-     - RC filter that feeds both TIAs from ``vdd``.
+     - RC filter that feeds both TIAs from ``vdd``, behind a PMOS switch that opens in
+       power-down.
    * - ``limiter_input``, ``limiter_cell``
      - Resistor-loaded PMOS pairs. Cell 1 takes the correction current on its loads.
    * - ``cml_buffer``
@@ -46,8 +49,14 @@ Block diagram
    * - ``doc_loop``
      - R_int of 3.65 MΩ per side from the outputs, the DAMC integrator and the correction pair
        ``gm_c`` into cell 1's loads. Drawn block, 28,778 µm².
-   * - ``bias``
-     - Mirror from ``iref`` to ``vbp`` and a replica for ``vcas``.
+   * - ``bias_ref``
+     - NMOS diode for ``iref``, with an RC filter (20 kΩ, 1.9 pF) on its gate line ``vbn``.
+   * - ``bias_lane``
+     - The lane's mirror from ``vbn`` into its PMOS diode for ``vbp``, the ``vcas`` replica, and
+       the power-down switches with their gates.
+   * - ``lane``, ``receiver``, ``dual_receiver``
+     - Tops. A lane holds ``bias_lane``, the signal path and the DOC loop. ``receiver`` is
+       ``bias_ref`` with one lane, ``dual_receiver`` ``bias_ref`` with two.
 
 Pins
 ----
@@ -86,14 +95,22 @@ table under Results.
      - 20 µA sourced into the pin. The pin sits near 0.76 V at tt.
      - NMOS diode, W/L = 5/1 µm. The benches drive it through 5 MΩ and 1 pF, as an on-die
        current DAC would.
+   * - ``en``
+     - input
+     - 1.8 V CMOS level on ``vdd``. High runs the lane, low powers it down.
+     - Two small inverters in ``bias_lane``. The benches drive it through 1 kΩ with 200 ps
+       edges.
    * - ``vdd``
      - supply
      - 1.71 to 1.89 V
-     - 3.8 mA at tt with 10 µA of light.
+     - 3.8 mA at tt with 10 µA of light, under 0.2 µA a lane with ``en`` low.
    * - ``vss``
      - ground
      - 0 V
      -
+
+``dual_receiver`` has the pins of each lane with ``_a`` and ``_b`` after ``iin``, ``outp``,
+``outn`` and ``en``, and one ``vpd``, ``iref``, ``vdd`` and ``vss`` for both.
 
 Operating conditions
 --------------------
@@ -170,6 +187,37 @@ benches at each corner and runs beside the transistor chain's own ``ac`` bench. 
 the chain on the low cutoff within 1 % at every corner, against 15 % allowed.
 
 .. include:: datasheet_results.rst
+
+Modes
+-----
+
+With ``en`` high the lane runs as the tables above describe. With ``en`` low:
+
+- the lane's mirror branch and ``vcas`` replica feed are cut, ``vbp`` is pulled to ``vdd`` and
+  ``vcas`` to ``vss``, so every tail stops;
+- a PMOS switch opens the TIA rail, and matched NMOS switches clamp both TIA inputs to ``vss``,
+  so a lit photodiode stays reverse-biased and no node rises above ``vdd``;
+- ``bias_ref`` keeps running for the other lane.
+
+When ``en`` rises the tails come back as ``vbp`` slews down, in about 250 ns. The input clamps
+are released only once ``vcas`` is up, so the inputs never follow the recovering rail. The DOC
+loop then acquires the average light with data running. The limited data are received without
+error well before the loop has settled, and the lane meets its rows from 40 µs after ``en``.
+
+Two lanes
+---------
+
+The two lanes of ``dual_receiver`` share ``vdd``, ``vss``, ``vpd``, ``iref`` and the gate line
+``vbn``, and nothing else. The two-lane benches feed ``vdd`` through 0.5 Ω and 1 nH with 1 nF at
+the pin, a bond wire and package trace with die decoupling, while ``vpd`` stays clean. Lane
+isolation is the victim's own transimpedance over the transimpedance from the aggressor's
+input to the victim's output, the least from 1 to 400 MHz, with both lanes at 10 µA of light.
+It is set by the supply through the package. In the data run the victim receives 5 µApp on
+10 µA while the aggressor carries 40 µApp of another sequence, and the aggressor's ``en`` falls
+and rises inside the victim's 128 bits, which steps the supply current by about 4 mA.
+
+The table "Power-down, wake-up and two lanes" under Results gives these figures at each
+corner, from the same whole run as the rows of the specification.
 
 Curves
 ------

@@ -63,3 +63,17 @@ def test_run_of_another_tree_is_refused(tmp_path, monkeypatch):
     with pytest.raises(datasheet.DatasheetError, match="deck.sp"):
         datasheet.check_inputs("run")
     assert datasheet.verdict("run") == "SIGNOFF PASS"
+
+
+def test_mode_figures_come_from_their_own_logs(tmp_path):
+    for bench, log, name, _, _ in datasheet.MODE_FIGURES:
+        folder = tmp_path / "spec" / bench / "ss_hot"
+        folder.mkdir(parents=True, exist_ok=True)
+        with (folder / log).open("a") as handle:
+            handle.write(f"{name} = {len(name)}\n")
+    found = datasheet.mode_figures(tmp_path, "ss_hot")
+    assert found[("two_lane_data", "power_mw")] == len("power_mw")
+    assert found[("wake_up", "acquire_us")] == len("acquire_us")
+    (tmp_path / "spec" / "wake_up" / "ss_hot" / "post.log").write_text("errors = 0\n")
+    with pytest.raises(datasheet.DatasheetError, match="acquire_us"):
+        datasheet.mode_figures(tmp_path, "ss_hot")

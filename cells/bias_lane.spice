@@ -3,29 +3,29 @@
 * ENABLE
 * sleep, high in power-down, drives the switches of the signal path; run drives the ones here.
 XMI1P sleep en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the n width for even edges
-XMI1N sleep en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the rail switch's gate, about 0.5 pF, in a few ns: wake-up takes microseconds
+XMI1N sleep en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; rail switch gate, 0.5 pF in a few ns
 XMI2P run sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMI1P
-XMI2N run sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives two small gates, XMS1 and XMS2
+XMI2N run sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LANE MIRROR
 XMN2 mirror vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 20 uA, as the reference diode
-XMS1 vbp run mirror vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cut, 5 mV when on: XMN2 keeps 0.5 V of VDS or more, so the tails move by 0.05 %
+XMS1 vbp run mirror vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 mV when on, tails move by 0.05 %
 
 * PMOS REFERENCE
 XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2.5 uA/um, as every tail
 XC1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
-XMS2 vbp run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tails off in power-down: carries no current there, so a small device; off, it leaks picoamperes into 20 uA
+XMS2 vbp run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no current to carry, picoamperes of leakage
 
 * CASCODE REPLICA
 * The replica runs at about eight times the density of the TIA cascode, so vcas
 * sits one cascode VGS plus roughly the input device's VDSAT above ground. Its
 * feed resistor makes the current follow supply and sheet resistance as the TIA
 * current does.
-XMS3 feed sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cut, 2 mV when on against the 0.96 V across R1: vcas sits 2.5 mV lower, 2 mV off the input device margin
+XMS3 feed sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mV when on, vcas 2.5 mV lower
 XR1 feed vcas vss sky130_fd_pr__res_high_po_0p35 l=39.3 ; 40 kOhm, 24 uA
 XM1 vcas vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.15 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 XC2 vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.8 pF
-XMS4 vcas sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascodes off in power-down: no current there, so a small device; off, it leaks picoamperes from 24 uA
+XMS4 vcas sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no current to carry, picoamperes of leakage
 
 * INPUT CLAMP
 * clamp holds both TIA inputs at vss in power-down and after it until vcas is up. Released

@@ -2,7 +2,7 @@
 
 * POWER-DOWN SWITCH
 * On the supply side, so the filter also smooths what the switch adds.
-XMS1 feed sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 ; 12 to 14 mV at the TIAs' 1.2 to 1.5 mA: headroom rows move by about 1 mV, supply rejection by 0.2 dB, the TIA pair's ripple by under 2 dB; sleep still settles within 2.3 ns of en
+XMS1 feed sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 ; 12 to 14 mV at 1.2 to 1.5 mA
 
 * SERIES RESISTOR
 XR1 feed vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77 ; 400 Ohm each, 100 Ohm as four

@@ -19,7 +19,7 @@ XR3 vdd_tia in vss sky130_fd_pr__res_high_po_0p35 l=88.5 ; 90 kOhm
 * POWER-DOWN PULL-DOWN
 * Sinks the photocurrent while the rail is open, so the input stays below vpd. Both TIAs
 * carry one, so the pair's inputs see the same added capacitance.
-XM3 in clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA at 12 to 24 mV; off, about 1 fF on the input: 0.1 % of bandwidth and noise
+XM3 in clamp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA at 12 to 24 mV, 1 fF when off
 
 * WIRES
 Cw_in in vss 3f ; wire estimate

@@ -6,7 +6,9 @@ and the plan alone. S1 to S3 come from a second reading of the plan and the spec
 C1 to C10 come from the crossings of the specification's ranges, from drawing the DOC loop and
 from the behavioural model. R12 to R14 come from the review of the second lane and the
 power-down mode before they were built (R11 and R15 concern the loss-of-signal detector, which
-is not built yet), and C11 from the two-lane runs.
+is not built yet), and C11 from the two-lane runs. Their figures come from ``signoff run
+signoff/alfrin.toml`` by ``make signoff`` on a clean clone of commit a26262c on 2026-12-21,
+which ended SIGNOFF PASS.
 Each finding is a concrete failing case. The last column names the run that covers it and
 what it gave. "All corners" means tt, ss_hot, ss_cold and ff_cold of ``signoff run
 signoff/alfrin.toml``, run by ``.ci/run`` on 2026-12-20, where every chain bench simulates

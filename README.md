@@ -48,31 +48,56 @@ the behavioural model's long-record figures and the main curves.
 ## Results
 
 Worst case over the corners tt, ss_hot, ss_cold and ff_cold (1.71 to 1.89 V, 0 to 100 C) of
-`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` on 2026-12-20. It is
-the run that the datasheet's tables come from, and their header names the commit whose
-sources it simulated. Its last line reads SIGNOFF PASS. The DOC loop is drawn, and every bench of the chain simulates its
+`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` on a clean clone of
+commit a26262c on 2026-12-21. It is the run that the datasheet's tables come from, and their
+header names the commit whose sources it simulated. Its last line reads SIGNOFF PASS, with 37
+of 37 rows met. The benches of the specification's rows run one lane, `receiver`, with `en`
+tied high. Against the run before the lane gained its power-down switches and its own bias
+branch, the bandwidth moved from 492.4 to 489.9 MHz, supply rejection at ss_cold from -8.4 to
+-8.6 dB, the offset from 7.2 to 7.0 mV and the TIA overshoot from 5.4 to 5.3 %, and the other
+rows by less than their last digit here (the rail switch's cost is in the design notes). The DOC loop is drawn, and every bench of the chain simulates its
 extracted netlist (C only) inside otherwise schematic blocks. signoff's own table marks these
-rows "met on the schematic", because the other six blocks are schematics, and its notes list
+rows "met on the schematic", because the other blocks are schematics, and its notes list
 them without `doc_loop`.
 
 | Row of the specification | Limit | Worst | Where | Simulated with |
 |---|---|---|---|---|
 | Differential transimpedance at 10 MHz | >= 90 dBohm | 98.0 dBohm | ff_cold | schematic chain, extracted DOC loop |
-| -3 dB bandwidth | >= 280 MHz | 492.4 MHz | ss_hot | schematic chain, extracted DOC loop |
+| -3 dB bandwidth | >= 280 MHz | 489.9 MHz | ss_hot | schematic chain, extracted DOC loop |
 | Low-frequency cutoff | <= 100 kHz | 59.6 kHz | ss_cold | schematic chain, extracted DOC loop |
 | Input-referred noise to 400 MHz (.noise estimate) | <= 250 nA rms | 53.0 nA rms | ss_hot | schematic chain, extracted DOC loop |
-| Supply ripple to output, 1 to 200 MHz | <= 0 dB | -8.4 dB | ss_cold | schematic chain, extracted DOC loop |
+| Supply ripple to output, 1 to 200 MHz | <= 0 dB | -8.6 dB | ss_cold | schematic chain, extracted DOC loop |
 | Eye height, 128 bits PRBS7, 400 Mb/s, 20 uApp | >= 200 mV | 1005 mV | ff_cold | schematic chain, extracted DOC loop |
 | Eye width at zero | >= 0.7 UI | 0.996 UI | ss_cold | schematic chain, extracted DOC loop |
 | Bit errors | 0 | 0 | every corner | schematic chain, extracted DOC loop |
 | Bit errors after power-up | 0 | 0 | tt | schematic chain, extracted DOC loop |
-| TIA step overshoot | <= 10 % | 5.4 % | ss_cold | schematic chain, extracted DOC loop |
+| TIA step overshoot | <= 10 % | 5.3 % | ss_cold | schematic chain, extracted DOC loop |
 | DOC recovery overshoot | <= 10 % | 0.6 % | ff_cold | schematic chain, extracted DOC loop |
-| Output offset, mean and 3 sigma, 50 samples | <= 20 mV | 7.2 mV | tt | schematic chain, extracted DOC loop |
+| Output offset, mean and 3 sigma, 50 samples | <= 20 mV | 7.0 mV | tt | schematic chain, extracted DOC loop |
 | Power | <= 25 mW | 6.9 mW | tt | schematic chain, extracted DOC loop |
 | Model against transistors on the cutoff | <= 15 % | 0.85 % | ff_cold | model from block benches, extracted DOC loop |
 
-The stretch rows hold as well: supply ripple under mismatch reaches -13.1 dB (20 samples), and
+The modes and the two lanes are the project's own rows, met in the same run:
+
+| Row | Limit | Worst | Where | Simulated with |
+|---|---|---|---|---|
+| `powerdown_current`: lane current, `en` low, no light | <= 10 uA | 0.17 uA | ff_cold | `receiver`, schematic |
+| `powerdown_with_light`: inputs over `vpd` and nodes over `vdd`, `en` low, 20 uA of light | <= 0 mV | 0 mV | every corner | `receiver`, schematic |
+| `wake_up`: bit errors from 40 us after `en` rises, data running | 0 | 0 | every corner | `receiver`, extracted DOC loop |
+| `wake_up_inputs`: inputs over `vpd` after `en` rises | <= 0 mV | -908 mV | ss_cold | `receiver`, extracted DOC loop |
+| `lane_isolation`: own transimpedance over crosstalk, 1 to 400 MHz | >= 60 dB | 111.2 dB | ss_cold | `dual_receiver`, extracted DOC loops |
+| `two_lane_data`: victim errors at 5 uApp beside a 40 uApp aggressor that powers down and back up | 0 | 0 | every corner | `dual_receiver`, extracted DOC loops |
+| `mode_change_inputs`: aggressor's inputs over `vpd` in the same run | <= 0 mV | -829 mV | ss_hot | `dual_receiver`, extracted DOC loops |
+| `two_lane_power`: both lanes running | <= 14.4 mW | 13.78 mW | tt | `dual_receiver`, extracted DOC loops |
+
+In power-down with light, both TIA inputs sit at least 1.69 V below `vpd` (ss_hot), and the
+highest lane node is one held exactly at `vdd`. After `en` rises, the first run of 128
+error-free bits starts 0.69, 0.75, 0.86 and 0.63 us later (tt, ss_hot, ss_cold, ff_cold),
+against an aim of 20 us. The victim's eye beside the switching aggressor is 630, 748, 1106 and
+381 mV. The two lanes leave 0.62 mW of the 14.4 mW for the loss-of-signal detectors, which are
+not built yet.
+
+The stretch rows hold as well: supply ripple under mismatch reaches -13.8 dB (20 samples), and
 the eye at 622 Mb/s is 1008 mV and 0.992 UI at its worst. The project's own rows and the
 whole table are in `build/signoff/alfrin/spec/table.md` after a run.
 

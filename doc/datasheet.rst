@@ -82,7 +82,7 @@ table under Results.
      - supply
      - 1.71 to 1.89 V, clean. Every bench ties it to the ``vdd`` value of its corner.
      - Photodiode cathode and the bottom plate of the dummy's 200 fF MIM. It carries the
-       average photocurrent. Ripple on ``vpd`` reaches the output with a gain of up to 18.5 dB
+       average photocurrent. Ripple on ``vpd`` reaches the output with a gain of up to 18.4 dB
        (ss_cold), so it must not be tied to the logic supply.
    * - ``outp``, ``outn``
      - output

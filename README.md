@@ -137,7 +137,9 @@ and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 
 at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
 `doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
 schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
-the tests use and calls `make test`.
+the tests use and calls `make test`. On 8 cores `.ci/run` takes about 20 minutes, inside the
+specification's 30-minute aim: the `make signoff` run of a26262c took 16 min 52 s on a clean
+clone, and the wake-up bench, about 10 minutes a corner, is its longest.
 
 ## Ports
 
@@ -157,7 +159,7 @@ the tests use and calls `make test`.
 
 The photodiode cathode must return to `vpd`, not `vdd`. Ripple on `vpd` reaches the two TIA
 inputs through the photodiode and the dummy MIM, which differ by up to 13.6 % at the capacitor
-corners, and the receiver amplifies the difference by up to 18.5 dB (ss_cold, 1 to 200 MHz).
+corners, and the receiver amplifies the difference by up to 18.4 dB (ss_cold, 1 to 200 MHz, in the run of a26262c).
 
 ## Contents
 

@@ -118,8 +118,9 @@ crossings`).
 Required tools: `signoff`, ngspice 45, Magic, Netgen, KLayout, the sky130A kit under
 `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`. `signoff` is the
 sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `make test` prints
-`signoff/pending`, the figures that are still short of an aim or a budget of the plan, each
-with its reason.
+`signoff/pending`, the figures that are still short of an aim or a budget of the plan and the
+parts of the later work not built yet (the loss-of-signal detector and the lane's other drawn
+leaves), each with its reason.
 
 On a fresh machine:
 

@@ -1,13 +1,9 @@
 * Alfrin lane in power-down with 20 uA of light: inputs under vpd, no lane node over vdd
-.include cells/receiver.spice
-.include cells/lane.spice
-Xrx iin vpd outp outn iref en vdd 0 receiver
-.include benches/surroundings.sp
+.include benches/switched_fixture.sp
 Vdd vdd 0 {vdd}
 Ilight vpd pd dc 20u
-* en from 1.8 V logic through 1 kOhm: the lane runs, then powers down at 1 us
-Ven en_drv 0 PWL(0 1.8 0.9999u 1.8 1.0001u 0)
-Ren en_drv en 1k
+* the lane runs, then en falls at 1 us with a 200 ps edge (10 to 90 %)
+Ven en_drv 0 PWL(0 1.8 0.999875u 1.8 1.000125u 0)
 * With the default tolerances a settled node wanders by a few tenths of a millivolt about
 * its value, which is the size of what this bench looks for; these hold it to a microvolt.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15

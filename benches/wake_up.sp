@@ -1,16 +1,12 @@
 * Alfrin wake-up: PRBS7 at 400 Mb/s runs throughout; en rises at 1.277 us from the operating
 * point with en low, and the 128 bits sent from 41.277 us, 40 us later, are received
-.include cells/receiver.spice
-.include cells/lane.spice
-Xrx iin vpd outp outn iref en vdd 0 receiver
-.include benches/surroundings.sp
+.include benches/switched_fixture.sp
 .include build/stimulus/prbs7_400_wake.sp
 Vdd vdd 0 {vdd}
 Xlight vpd pd light_prbs7_400_wake
 
-* en: a 1.8 V logic edge of 200 ps through 1 kOhm, centred at 1.277 us
-Ven en_drv 0 PWL(0 0 1.2769u 0 1.2771u 1.8)
-Ren en_drv en 1k
+* en rises at 1.277 us with a 200 ps edge (10 to 90 %)
+Ven en_drv 0 PWL(0 0 1.276875u 0 1.277125u 1.8)
 
 * STEP CONTROL
 * tran takes one largest step, 1 ns for the acquisition; over the measured bits a breakpoint

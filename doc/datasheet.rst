@@ -199,10 +199,11 @@ With ``en`` high the lane runs as the tables above describe. With ``en`` low:
   so a lit photodiode stays reverse-biased and no node rises above ``vdd``;
 - ``bias_ref`` keeps running for the other lane.
 
-When ``en`` rises the tails come back as ``vbp`` slews down, in about 250 ns. The input clamps
-are released only once ``vcas`` is up, so the inputs never follow the recovering rail. The DOC
-loop then acquires the average light with data running. The limited data are received without
-error well before the loop has settled, and the lane meets its rows from 40 µs after ``en``.
+When ``en`` rises the tails come back as ``vbp`` slews down, in about 250 ns at tt (the supply
+current of the two-lane data run). The input clamps are released only once ``vcas`` is up, so
+the inputs never follow the recovering rail. The DOC loop then acquires the average light with
+data running. The limited data are received without error well before the loop has settled, and
+the lane meets its rows from 40 µs after ``en``.
 
 Two lanes
 ---------

@@ -620,4 +620,5 @@ the 1.8 pF MIM and the tails' gates, about 250 ns at tt, and the supply current 
 of its final value about 260 ns after ``en`` rises. With the aggressor's ``en`` falling in
 victim bit 40 and rising in bit 88, the whole current ramp fell after the victim's last bit.
 The edges now sit in bits 16 and 40, so most of the ramp falls inside the measured bits. The
-victim's eye moved by less than 1 mV at every corner.
+victim's eye moved by less than 1 mV at every corner (``signoff sim signoff/alfrin.toml
+two_lane_data`` at each corner, before and after).

@@ -167,7 +167,7 @@ corners, and the receiver amplifies the difference by up to 18.4 dB (ss_cold, 1 
 | Folder | What it holds |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the tops `lane` (with its `signal_path`), `receiver` and `dual_receiver` |
-| `benches/` | ngspice testbenches run by `signoff`; `surroundings.sp` holds the photodiode, reference and loads they share, `fixture.sp` adds the receiver with `en` high, and `two_lane_fixture.sp` the two lanes with the supply's package |
+| `benches/` | ngspice testbenches run by `signoff`; `surroundings.sp` holds the photodiode, reference and loads they share, `fixture.sp` adds the receiver with `en` high, `switched_fixture.sp` the receiver with `en` driven through 1 kOhm, and `two_lane_fixture.sp` the two lanes with the supply's package |
 | `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye and step measurements, the behavioural model and its bench, the long runs, report, plots and datasheet |
 | `sizing/` | One sizing script a block |
 | `layout/` | The Magic script that draws the DOC loop, and the script of its picture |

@@ -4,13 +4,17 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block \
-           powerdown powerdown_light wake_up lane_isolation two_lane_data model
+           powerdown powerdown_light wake_up lane_isolation two_lane_data model \
+           los_levels los_powerdown los_assert_dark los_assert_steady los_deassert logic logic_flow
+JOBS ?= 4
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
             build/stimulus/prbs7_400_long.sp build/stimulus/prbs7_400_wake.sp \
-            build/stimulus/two_lane_victim.sp build/stimulus/two_lane_aggressor.sp
+            build/stimulus/two_lane_victim.sp build/stimulus/two_lane_aggressor.sp \
+            build/stimulus/los_return.sp build/stimulus/los_dark.sp build/stimulus/los_steady.sp
 LAYOUT := build/layout/doc_loop.gds
+RTL_VVP := build/rtl/los_filter.vvp
 
-.PHONY: all typical gmid sizing stimulus layout layout-plot test pytest signoff pending plots crossings eye-after-data datasheet clean
+.PHONY: all typical gmid sizing stimulus layout layout-plot rtl flow test pytest signoff pending plots crossings eye-after-data datasheet clean
 
 all: typical plots
 
@@ -30,9 +34,9 @@ build/stimulus/prbs7_400_late.sp: alfrin/prbs.py
 build/stimulus/prbs7_400_long.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_long --rate 400e6 --start 2e-9 --bits 60199
 
-# 16510 bits (130 periods of PRBS7) up to 41.277 us, where the wake-up bench measures 128 bits
+# 2510 bits up to 6.277 us, 5 us after en rises, where the wake-up bench measures 128 bits
 build/stimulus/prbs7_400_wake.sp: alfrin/prbs.py
-	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_wake --rate 400e6 --start 2e-9 --bits 16642
+	$(PYTHON) -m alfrin.prbs $@ --name light_prbs7_400_wake --rate 400e6 --start 2e-9 --bits 2642
 
 # Two lanes: the victim at 5 uApp on 10 uA, and the aggressor at 40 uApp on another sequence,
 # half a bit later and running past the victim's last bit. The aggressor's register start gives
@@ -43,6 +47,17 @@ build/stimulus/two_lane_victim.sp: alfrin/prbs.py
 build/stimulus/two_lane_aggressor.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12360 \
 	  --bits 136 --low 0 --high 40e-6
+
+# Loss of signal: the data returns from dark at 2 us and runs for 15 us; or the data runs from the
+# operating point and stops at 13.002 us, into dark or into steady light at its average
+build/stimulus/los_return.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_los_return --rate 400e6 --start 2e-6 --bits 6000 --before 0
+
+build/stimulus/los_dark.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_los_dark --rate 400e6 --start 2e-9 --bits 5200 --after 0
+
+build/stimulus/los_steady.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_los_steady --rate 400e6 --start 2e-9 --bits 5200 --after 10e-6
 
 # LAYOUT
 layout: $(LAYOUT)
@@ -56,6 +71,18 @@ $(LAYOUT): layout/doc_loop.tcl
 layout-plot: $(LAYOUT)
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT) doc/img/doc_loop_layout.png
 
+# LOGIC
+# The chain's LOS benches run los_filter in Icarus through d_cosim.
+rtl: $(RTL_VVP)
+
+$(RTL_VVP): rtl/los_filter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/los_filter.sv
+
+# Run by hand: signoff run calls the same script as the logic_flow bench.
+flow:
+	sh benches/logic_flow.sh
+
 # SIZING
 gmid: build/gmid/.done
 
@@ -67,11 +94,12 @@ sizing: gmid
 	@for script in sizing/*.py; do echo "== $$script"; PYTHONPATH=. $(PYTHON) $$script || exit 1; done
 
 # TYPICAL CORNER
-typical: stimulus layout
-	@mkdir -p build/typical
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt | tee build/typical/$$bench.txt || exit 1; \
-	done
+# Benches run JOBS at a time, each in its own folder; any that fails is named at the end.
+typical: stimulus layout rtl
+	@rm -rf build/typical && mkdir -p build/typical
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I {} sh -c \
+	  'signoff sim $(CONFIG) {} --corner tt > build/typical/{}.txt 2>&1 || echo {} >> build/typical/failed; cat build/typical/{}.txt'
+	@if [ -s build/typical/failed ]; then echo "failed at tt: $$(cat build/typical/failed)"; exit 1; fi
 	$(PYTHON) -m alfrin.report build/typical > build/typical/results.md
 	@cat build/typical/results.md
 
@@ -80,7 +108,7 @@ plots: stimulus
 
 # CROSSINGS
 # Run by hand, outside CI: it rewrites doc/crossings.md and exits non-zero when a bench fails to run.
-crossings: stimulus layout
+crossings: stimulus layout rtl
 	$(PYTHON) -m alfrin.crossings
 
 # DATASHEET
@@ -103,7 +131,7 @@ test: pytest sizing stimulus signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: stimulus layout
+signoff: stimulus layout rtl
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

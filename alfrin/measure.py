@@ -238,6 +238,18 @@ def first_clean_run(decided, sent, run):
     return None
 
 
+def bits_sent_from(time, value, bit_period, start, t_from, count=128, order=7):
+    """The eye of the count bits of a PRBS that starts at start, from the first bit sent at or
+    after t_from, and the index of that bit."""
+    # bit k is sent from start + k bit periods; the rounding guard keeps an exact boundary
+    window = math.ceil((t_from - start) / bit_period - 1e-6)
+    if window < 0:
+        raise MeasureError("the measured bits start before the data")
+    bits = prbs(order, window + count)
+    figures = eye(time, value, bits[window:], bit_period, start + window * bit_period, first=0, last=count - 1)
+    return figures, window
+
+
 def wake_up(time, value, bit_period, start, t_en, after, count=128, order=7):
     """A receiver woken at t_en while data runs from start: the eye of the count bits sent
     from after past t_en, and the first run of count error-free bits sent after t_en.
@@ -248,11 +260,9 @@ def wake_up(time, value, bit_period, start, t_en, after, count=128, order=7):
     """
     if after < 0 or t_en < start:
         raise MeasureError("en must rise after the data starts, and the window after en")
-    # bit k is sent from start + k bit periods; the rounding guard keeps an exact boundary
-    window = math.ceil((t_en + after - start) / bit_period - 1e-6)
+    figures, window = bits_sent_from(time, value, bit_period, start, t_en + after, count, order)
     awake = math.ceil((t_en - start) / bit_period - 1e-6)
     bits = prbs(order, window + count)
-    figures = eye(time, value, bits[window:], bit_period, start + window * bit_period, first=0, last=count - 1)
     delay = figures["latency_ui"] * bit_period
     decided = bit_samples(time, value, start + delay, awake, window + count - awake, bit_period,
                           figures["centre_ui"]) > 0
@@ -261,6 +271,64 @@ def wake_up(time, value, bit_period, start, t_en, after, count=128, order=7):
     if begin is not None:
         acquire = start + delay + (awake + begin + figures["centre_ui"]) * bit_period - t_en
     return {**figures, "acquire": acquire, "window_start": start + window * bit_period}
+
+
+# LOSS OF SIGNAL
+def read_columns(path, count):
+    """Time and count value columns of a wrdata file with a single scale."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no waveform")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) < count + 1:
+            raise MeasureError(f"{path}:{number}: needs time and {count} values")
+        try:
+            rows.append([float(field) for field in fields[:count + 1]])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable line") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return [data[:, column] for column in range(count + 1)]
+
+
+def logic_edges(time, level, threshold):
+    """Times and directions (+1 rising, -1 falling) where level crosses threshold."""
+    high = level > threshold
+    changes = np.nonzero(high[1:] != high[:-1])[0]
+    edges = []
+    for index in changes:
+        # the crossing itself, between the two points that straddle it
+        fraction = (threshold - level[index]) / (level[index + 1] - level[index])
+        edges.append((float(time[index] + fraction * (time[index + 1] - time[index])), 1 if high[index + 1] else -1))
+    return edges
+
+
+def los_change(time, level, t_event, direction, threshold=0.9):
+    """The LOS output's response to an event at t_event that must move it once in direction.
+
+    Returns the time from the event to the first edge in direction and the count of edges
+    after the event. LOS must sit at the other level at the event, or there is nothing to judge.
+    """
+    if not time[0] <= t_event < time[-1]:
+        raise MeasureError("the event lies outside the run")
+    before = float(np.interp(t_event, time, level)) > threshold
+    if before == (direction > 0):
+        raise MeasureError(f"LOS is already {'high' if before else 'low'} at the event")
+    edges = [edge for edge in logic_edges(time, level, threshold) if edge[0] > t_event]
+    wanted = [moment for moment, sense in edges if sense == direction]
+    if not wanted:
+        raise MeasureError(f"LOS did not {'rise' if direction > 0 else 'fall'} by the end of the run, "
+                           f"{(time[-1] - t_event) * 1e6:.3g} us after the event")
+    return wanted[0] - t_event, len(edges)
 
 
 # NODES
@@ -346,7 +414,7 @@ def powerdown_margins(vectors, kinds, prefix, ports, inputs, supply="vdd", below
 # BENCH ENTRY
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a waveform a bench wrote")
-    parser.add_argument("kind", choices=("eye", "step", "recovery", "wake", "nodes"))
+    parser.add_argument("kind", choices=("eye", "step", "recovery", "wake", "nodes", "los"))
     parser.add_argument("wave", help="file name inside $SIGNOFF_DIR, or a path (an ASCII raw file for nodes)")
     parser.add_argument("--rate", type=float, default=400e6)
     parser.add_argument("--order", type=int, default=7)
@@ -359,7 +427,9 @@ def main(argv=None):
     parser.add_argument("--duty", action="store_true", help="also print dcd_ps")
     parser.add_argument("--prefix", default="")
     parser.add_argument("--t-en", type=float, help="wake: when en rises")
-    parser.add_argument("--after", type=float, default=40e-6, help="wake: start of the measured bits after en")
+    parser.add_argument("--after", type=float, default=5e-6, help="wake: start of the measured bits after en")
+    parser.add_argument("--event", type=float, help="los: when the light changes")
+    parser.add_argument("--edge", choices=("rise", "fall"), help="los: the way LOS must move")
     parser.add_argument("--lane", help="nodes: instance path of the lane, as xrx.xlane.")
     parser.add_argument("--ports", nargs="*", default=[], help="nodes: the lane's port nets as the parent names them")
     parser.add_argument("--inputs", nargs="*", default=[], help="nodes: nets that must stay at or below --below")
@@ -379,6 +449,21 @@ def main(argv=None):
         for name, volts in (("input_mv", found["input"]), ("node_mv", found["node"]),
                             ("margin_mv", max(found["input"], found["node"]))):
             print(f"{args.prefix}{name} = {to_resolution(volts * 1e3, args.resolution_mv):.6g}")
+        return 0
+    if args.kind == "los":
+        if args.event is None or args.edge is None:
+            raise MeasureError("--event and --edge are needed")
+        time, value, level = read_columns(wave, 2)
+        direction = 1 if args.edge == "rise" else -1
+        delay, edges = los_change(time, level, args.event, direction)
+        print(f"{args.prefix}{args.edge}_us = {delay * 1e6:.4g}")
+        print(f"{args.prefix}edges = {edges}")
+        if direction < 0:
+            figures, window = bits_sent_from(time, value, 1 / args.rate, args.start, args.event + delay,
+                                             args.bits, args.order)
+            print(f"measured bits {window} to {window + args.bits - 1} of the data")
+            print(f"{args.prefix}errors = {figures['errors']}")
+            print(f"{args.prefix}height_mv = {figures['height'] * args.scale:.4g}")
         return 0
     time, value = read_waveform(wave)
     if args.kind == "wake":

@@ -23,16 +23,19 @@ def prbs(order, count, seed=None):
     return bits
 
 
-def nrz_points(bits, bit_period, low, high, edge_10_90, start):
-    """Corner points of an NRZ waveform with linear edges, level held at the mean before start."""
+def nrz_points(bits, bit_period, low, high, edge_10_90, start, before=None, after=None):
+    """Corner points of an NRZ waveform with linear edges, held at before (the mean unless
+    given) until start, and at after (the last bit's level unless given) from the end of the
+    last bit."""
     ramp = edge_10_90 / 0.8
     if ramp >= bit_period:
         raise ValueError("edges longer than a bit")
-    mean = (low + high) / 2
-    points = [(0.0, mean)]
-    level = mean
-    for index, bit in enumerate(bits):
-        target = high if bit else low
+    level = (low + high) / 2 if before is None else before
+    points = [(0.0, level)]
+    targets = [high if bit else low for bit in bits]
+    if after is not None:
+        targets.append(after)
+    for index, target in enumerate(targets):
         edge_centre = start + index * bit_period
         if target != level:
             points.append((edge_centre - ramp / 2, level))
@@ -61,10 +64,12 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=20e-6)
     parser.add_argument("--edge", type=float, default=100e-12, help="10-90 %% edge")
     parser.add_argument("--start", type=float, default=2e-9, help="centre of the first edge")
+    parser.add_argument("--before", type=float, help="light before start, the mean by default")
+    parser.add_argument("--after", type=float, help="light after the last bit, its level by default")
     args = parser.parse_args(argv)
 
     bits = prbs(args.order, args.bits, args.seed)
-    points = nrz_points(bits, 1 / args.rate, args.low, args.high, args.edge, args.start)
+    points = nrz_points(bits, 1 / args.rate, args.low, args.high, args.edge, args.start, args.before, args.after)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     write_source(args.out, args.name, points)
     return 0

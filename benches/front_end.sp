@@ -17,7 +17,7 @@ Rpd pd iin 50
 .include cells/lane.spice
 Xref iref vbn 0 bias_ref
 Xbias vbn vdd vbp vcas sleep clamp vdd 0 bias_lane
-Xpath iin vpd outp outn c1p c1n vbp vcas sleep clamp vdd 0 signal_path
+Xpath iin vpd outp outn c1p c1n c2p c2n vbp vcas sleep clamp vdd 0 signal_path
 Xdoc sense_p sense_n corr_p corr_n vbp vdd 0 doc_loop
 Vcorr_p corr_p c1p 0
 Vcorr_n corr_n c1n 0

@@ -2,7 +2,7 @@
 * Lane A takes the single-lane surroundings' photodiode, reference and loads; lane B gets its own.
 .include cells/dual_receiver.spice
 .include cells/lane.spice
-Xrx iin iin_b vpd outp outn outp_b outn_b iref en_a en_b vdd 0 dual_receiver
+Xrx iin iin_b vpd outp outn outp_b outn_b los_raw los_raw_b iref en_a en_b vdd 0 dual_receiver
 .include benches/surroundings.sp
 
 * lane B photodiode and sampler inputs
@@ -10,6 +10,10 @@ Cpd_b pd_b vpd 200f
 Rpd_b pd_b iin_b 50
 Cload_pb outp_b 0 20f
 Cload_nb outn_b 0 20f
+
+* loss-of-signal filter inputs
+Clos los_raw 0 5f
+Clos_b los_raw_b 0 5f
 
 * SUPPLY
 * bond wire and package trace, with the die decoupling at the pin

@@ -1,5 +1,5 @@
 * Alfrin wake-up: PRBS7 at 400 Mb/s runs throughout; en rises at 1.277 us from the operating
-* point with en low, and the 128 bits sent from 41.277 us, 40 us later, are received
+* point with en low, and the 128 bits sent from 6.277 us, 5 us later, are received
 .include benches/switched_fixture.sp
 .include build/stimulus/prbs7_400_wake.sp
 Vdd vdd 0 {vdd}
@@ -11,20 +11,20 @@ Ven en_drv 0 PWL(0 0 1.276875u 0 1.277125u 1.8)
 * STEP CONTROL
 * tran takes one largest step, 1 ns for the acquisition; over the measured bits a breakpoint
 * every 25 ps holds the step to about 6 ps on average and 13 ps at most
-Vgrid grid 0 PWL(0 0 25p 1 50p 0) td=41.27u r=0
+Vgrid grid 0 PWL(0 0 25p 1 50p 0) td=6.27u r=0
 Rgrid grid 0 1k
 
 .control
 set num_threads=1
 set wr_singlescale
-tran 1n 41.61u 0 1n
+tran 1n 6.61u 0 1n
 let diff = v(outp) - v(outn)
 wrdata wave.txt diff
 
 * INPUTS AGAINST VPD
-* from en rising, the photodiode must stay reverse-biased while the lane wakes
-meas tran iin_max max v(iin) from=1.277u to=41.27u
-meas tran dummy_max max v(xrx.xlane.xpath.in_dum) from=1.277u to=41.27u
+* from en rising to the last measured bit, the photodiode must stay reverse-biased
+meas tran iin_max max v(iin) from=1.277u to=6.597u
+meas tran dummy_max max v(xrx.xlane.xpath.in_dum) from=1.277u to=6.597u
 meas tran vpd_level find v(vpd) at=1u
 let input_mv = (max(iin_max, dummy_max) - vpd_level) * 1e3
 echo "input_mv = $&input_mv"

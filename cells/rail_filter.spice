@@ -2,7 +2,9 @@
 
 * POWER-DOWN SWITCH
 * On the supply side, so the filter also smooths what the switch adds.
-XMS1 feed sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 ; 12 to 14 mV at 1.2 to 1.5 mA
+* High threshold because the standard device leaked 16 uA off at ff, 100 C, 1.89 V, through
+* both TIAs into their input clamps. This one leaks 6 nA there and needs a fifth more width.
+XMS1 feed sleep vdd vdd sky130_fd_pr__pfet_01v8_hvt w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02 ; 11 to 15 mV at 0.9 to 1.5 mA
 
 * SERIES RESISTOR
 XR1 feed vdd_tia vss sky130_fd_pr__res_high_po_5p73 l=5.77 ; 400 Ohm each, 100 Ohm as four

@@ -1,4 +1,4 @@
-.subckt receiver iin vpd outp outn iref en vdd vss
+.subckt receiver iin vpd outp outn los_raw iref en vdd vss
 Xref iref vbn vss bias_ref
-Xlane iin vpd outp outn vbn en vdd vss lane
+Xlane iin vpd outp outn los_raw vbn en vdd vss lane
 .ends receiver

@@ -622,3 +622,57 @@ victim bit 40 and rising in bit 88, the whole current ramp fell after the victim
 The edges now sit in bits 16 and 40, so most of the ramp falls inside the measured bits. The
 victim's eye moved by less than 1 mV at every corner (``signoff sim signoff/alfrin.toml
 two_lane_data`` at each corner, before and after).
+
+Rail switch leakage when hot
+----------------------------
+
+With ``en`` low the lane drew 15.9 uA at ff, 100 C, 1.89 V, against the 10 uA row, while the
+four corners gave 0.17 uA at most. The clamps hold both TIA inputs at ``vss``, so the rail
+switch (300 um of ``pfet_01v8`` at L 0.15) had the whole supply across it, and its subthreshold
+current, 15.6 uA, ran through each TIA's load and R_F into its clamp. A single 10 um finger at
+that crossing leaked 63 nA/um as ``pfet_01v8`` at L 0.15, 0.31 nA/um at L 0.18, and
+0.016 nA/um as ``pfet_01v8_hvt`` at L 0.15, which still carries 85 % of the standard device's
+current at a 13 mV drop at ss. The switch is now 360 um of ``pfet_01v8_hvt``. It leaks 6 nA,
+and the lane draws 0.35 uA there, mostly in the replica feed switch and the ``run`` inverter.
+The drop is 11.6 to 14.9 mV, and every headroom, supply and TIA-pair figure stays within 1 mV
+or its last digit of the table above.
+
+With the new switch the four corners read 0.6 to 5.7 nA, a thousandth of the limit, and
+signoff took the figure for a unit mistake and reported the row as not measured. The figure
+is in microamperes, so the ``powerdown`` bench lists ``lane_ua`` as printed.
+
+Wake-up window
+--------------
+
+The wake-up row now judges the 128 bits sent from 5 us after ``en`` rises instead of 40 us.
+The run holds about 84,000 time points instead of 224,000 and takes 75 s of CPU at tt instead
+of 284 s (without the detector), not the eighth that the window alone suggests. The 128 bits
+on the 25 ps grid take 60,000 of the points, and the 5 us before them about 20,000, because
+every edge of the light is a breakpoint. The eye at 5 us is 949 mV at tt against 1198 mV at
+40 us, with no error at any corner.
+
+Logic in ngspice saw unknown clock edges
+----------------------------------------
+
+In a first ``d_cosim`` run an asynchronous-reset flip-flop never toggled, and another toggled
+twice a clock. The ``adc_bridge`` had ``in_low`` 0.7 V and ``in_high`` 1.1 V, and an input
+between the two reads as unknown. Icarus counts 0 to x and x to 1 as two rising edges, and a
+reset line crossing the band gave a spurious edge too. Both bridges of the LOS filter now use
+one threshold at 0.9 V. A reset held low from time 0 gives Icarus no falling edge either, so
+the chain benches pulse ``rst_n`` after 20 ns.
+
+LOS filter bench
+----------------
+
+- The random segment lengths of the first testbench were computed in unsigned arithmetic, so
+  a count of 1 less 2 wrapped to four billion clocks and the run seemed to hang. The offset is
+  now cast to a signed integer before the subtraction.
+- The first planted fault bypassed the synchroniser's second stage. That leaves a register
+  unread, which Verilator's lint flags, so the bench stopped at lint instead of counting
+  failures, and signoff counts no crash as a catch. The planted fault is now the assert count
+  compared one short, which lints cleanly and gives 1788 failures.
+- The first reset test released reset with ``en`` low, which loads the same value as reset,
+  so a missing reset on the held output never showed. The first release is now made with
+  ``en`` high, and the same slip then gives 3108 unknown samples.
+- OpenSTA's worst slack comes back in seconds. The flow bench prints it in nanoseconds and
+  rejects a slack longer than the 20 ns period, which would mean that no path was timed.

@@ -379,3 +379,88 @@ def test_missing_vectors_fail(tmp_path):
         powerdown_margins(vectors, kinds, "xrx.xlane.", ["outn"], ["iin"])
     with pytest.raises(MeasureError, match="no node under"):
         powerdown_margins(vectors, kinds, "xrx.absent.", [], ["iin"])
+
+
+# LOSS OF SIGNAL
+from alfrin.measure import logic_edges, los_change, read_columns  # noqa: E402
+
+
+def los_level(time, edges, start_high=True, high=1.8):
+    """A logic output that starts high or low and toggles at each of edges, 200 ps a ramp."""
+    level = np.full_like(time, high if start_high else 0.0)
+    state = start_high
+    for moment in edges:
+        ramp = np.clip((time - moment) / 200e-12 + 0.5, 0, 1)
+        level = level + (ramp if not state else -ramp) * high
+        state = not state
+    return level
+
+
+def test_logic_edges_at_the_crossing():
+    time = np.linspace(0, 10e-6, 100001)
+    edges = logic_edges(time, los_level(time, [2e-6, 7e-6]), 0.9)
+    assert [sense for _, sense in edges] == [-1, 1]
+    assert edges[0][0] == pytest.approx(2e-6, abs=1e-12)
+    assert edges[1][0] == pytest.approx(7e-6, abs=1e-12)
+
+
+def test_los_rise_after_the_event():
+    time = np.linspace(0, 60e-6, 600001)
+    level = los_level(time, [11e-6, 15.5e-6])
+    delay, edges = los_change(time, level, 13e-6, 1)
+    assert delay == pytest.approx(2.5e-6, abs=1e-11)
+    assert edges == 1
+    # a fall is judged the other way round
+    delay, edges = los_change(time, level, 5e-6, -1)
+    assert delay == pytest.approx(6e-6, abs=1e-11)
+    assert edges == 2
+
+
+def test_los_chatter_counts_every_edge():
+    time = np.linspace(0, 60e-6, 600001)
+    level = los_level(time, [11e-6, 14e-6, 14.5e-6, 16e-6])
+    delay, edges = los_change(time, level, 13e-6, 1)
+    assert delay == pytest.approx(1e-6, abs=1e-11)
+    assert edges == 3
+
+
+def test_los_must_start_at_the_other_level_and_move():
+    time = np.linspace(0, 60e-6, 600001)
+    with pytest.raises(MeasureError, match="already high"):
+        los_change(time, los_level(time, []), 13e-6, 1)
+    with pytest.raises(MeasureError, match="did not rise"):
+        los_change(time, los_level(time, [11e-6]), 13e-6, 1)
+    with pytest.raises(MeasureError, match="outside"):
+        los_change(time, los_level(time, [11e-6]), 70e-6, 1)
+
+
+def test_read_columns_needs_every_column(tmp_path):
+    wave = tmp_path / "wave.txt"
+    wave.write_text("0 1 0\n1e-9 2\n")
+    with pytest.raises(MeasureError, match="needs time and 2 values"):
+        read_columns(wave, 2)
+    wave.write_text("0 1 0\n1e-9 2 x\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        read_columns(wave, 2)
+    with pytest.raises(MeasureError, match="no waveform"):
+        read_columns(tmp_path / "missing.txt", 2)
+
+
+def test_los_deassert_prints_time_edges_and_errors(tmp_path, capsys):
+    # data from START, LOS falls at bit 150; the 128 bits from bit 151 are judged
+    time, value = received(320)
+    t_fall = START + 150.3 * UI
+    level = los_level(time, [t_fall])
+    wave = tmp_path / "wave.txt"
+    np.savetxt(wave, np.column_stack([time, value, level]))
+    arguments = ["los", str(wave), "--start", str(START), "--event", str(START), "--edge", "fall"]
+    main(arguments)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["fall_us"]) == pytest.approx(150.3 * UI * 1e6, rel=1e-3)
+    assert printed["edges"] == "1"
+    assert printed["errors"] == "0"
+    # an inverted output after LOS falls: the best latency still leaves about half the bits wrong
+    np.savetxt(wave, np.column_stack([time, np.where(time > t_fall, -value, value), level]))
+    main(arguments)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(printed["errors"]) > 30

@@ -42,6 +42,20 @@ def test_nrz_edges_and_levels():
         nrz_points([1, 0], 100e-12, 0.0, 1.0, 100e-12, 0.0)
 
 
+def test_light_before_and_after_the_bits():
+    # dark until the data starts, then steady light once it stops
+    points = nrz_points([1, 1, 0], 2.5e-9, 0.0, 20e-6, 100e-12, 1e-6, before=0.0, after=10e-6)
+    assert points[0] == (0.0, 0.0)
+    assert points[1] == pytest.approx((1e-6 - 62.5e-12, 0.0))
+    assert points[2] == pytest.approx((1e-6 + 62.5e-12, 20e-6))
+    assert points[-2] == pytest.approx((1e-6 + 7.5e-9 - 62.5e-12, 0.0))
+    assert points[-1] == pytest.approx((1e-6 + 7.5e-9 + 62.5e-12, 10e-6))
+    # the light going dark after data: a last bit of zero needs no edge
+    points = nrz_points([1, 0], 2.5e-9, 0.0, 20e-6, 100e-12, 2e-9, after=0.0)
+    assert points[-1] == pytest.approx((4.5e-9 + 62.5e-12, 0.0))
+    assert len(points) == 5
+
+
 def test_register_start_known_answer():
     # a single one in the register reaches the tap at bit 6 after five shifts
     assert prbs(7, 8, seed=1) == [0, 0, 0, 0, 0, 1, 1, 0]

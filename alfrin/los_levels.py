@@ -1,0 +1,263 @@
+"""Assert and deassert levels of the loss-of-signal detector, by bisection of static block runs."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from alfrin.model import ModelError, read_figures
+from alfrin.prbs import prbs
+
+BENCHES = Path("benches")
+RATE = 400e6
+EDGE = 100e-12
+FIRST_EDGE = 5e-9
+STEP_TIME = 250e-9
+END_TIME = 700e-9
+
+# SEARCH
+# Light amplitudes in uApp at 10 uA of average light. Each run starts from signal present at
+# PRESENT_UAPP (assert) or from dark (deassert) and steps to the trial amplitude at STEP_TIME.
+PRESENT_UAPP = 20.0
+LOWEST_UAPP = 0.5
+HIGHEST_UAPP = 20.0
+STEPS = 8
+
+
+class LevelError(RuntimeError):
+    """A run that did not run, did not measure or did not start from the state it needs."""
+
+
+class RangeError(LevelError):
+    """A level outside the search range, below it when below is true."""
+
+    def __init__(self, message, below):
+        super().__init__(message)
+        self.below = below
+
+
+def differential_points(levels, rate=RATE, edge=EDGE, first_edge=FIRST_EDGE, end=END_TIME):
+    """Corner points (time, volts) of a differential PRBS7 NRZ whose peak-to-peak amplitude
+    follows levels, a list of (from time, volts peak to peak); zero before the first edge."""
+    if not levels or levels[0][0] > first_edge:
+        raise ValueError("the first level must start by the first edge")
+    if any(later[0] <= earlier[0] for earlier, later in zip(levels, levels[1:])):
+        raise ValueError("level times must rise")
+    period = 1 / rate
+    ramp = edge / 0.8
+    count = int((end - first_edge) / period) + 1
+    points = [(0.0, 0.0)]
+    value = 0.0
+    for index, bit in enumerate(prbs(7, count)):
+        centre = first_edge + index * period
+        amplitude = [volts for start, volts in levels if start <= centre][-1]
+        target = amplitude / 2 if bit else -amplitude / 2
+        if target != value:
+            points.append((centre - ramp / 2, value))
+            points.append((centre + ramp / 2, target))
+            value = target
+    return points
+
+
+def write_stimulus(path, points, tapp, tapn):
+    """The two tap sources of the block bench, each at its DC level with half the swing."""
+    lines = []
+    for name, node, level, sign in (("Vtp", "sp", tapp, 1), ("Vtn", "sn", tapn, -1)):
+        lines.append(f"{name} {node} 0 PWL(")
+        lines += [f"+ {time:.6e} {level + sign * volts / 2:.6f}" for time, volts in points]
+        lines.append("+ )")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bisect(above, low, high, steps, report=None):
+    """Bracket the level where above(amplitude) turns true, halving the ratio high/low in
+    steps trials at geometric midpoints. Returns (largest false, smallest true); a side that
+    no trial reached means the level lies outside the range."""
+    if not 0 < low < high:
+        raise ValueError("need 0 < low < high")
+    if steps < 1:
+        raise ValueError("need at least one step")
+    below_seen = above_seen = False
+    for step in range(1, steps + 1):
+        trial = math.sqrt(low * high)
+        result = bool(above(trial))
+        if report:
+            report(step, trial, result)
+        if result:
+            high, above_seen = trial, True
+        else:
+            low, below_seen = trial, True
+    if not below_seen:
+        raise RangeError(f"the level is below the search range (every trial down to {high:.4g} was above it)", True)
+    if not above_seen:
+        raise RangeError(f"the level is above the search range (every trial up to {low:.4g} was below it)", False)
+    return low, high
+
+
+def hysteresis_db(assert_level, deassert_level):
+    """20 log10(D/A), positive when the deassert level lies above the assert level."""
+    if assert_level <= 0 or deassert_level <= 0:
+        raise ValueError("levels must be positive")
+    return 20 * math.log10(deassert_level / assert_level)
+
+
+def read_run(log, supply):
+    """los_raw before the step and at the end of a block run, as logic levels. The state
+    before the step must be settled; at the end, a run still on its way counts by half the
+    supply, since the regeneration through the threshold takes longest next to the level."""
+    try:
+        found = read_figures(log, ["los_before", "los_after", "sense_mv"])
+    except ModelError as failure:
+        raise LevelError(str(failure)) from None
+    before = found["los_before"]
+    if 0.2 * supply < before < 0.8 * supply:
+        raise LevelError(f"{log}: los_before = {before:.3g} V, neither low nor high on {supply:g} V")
+    return before > supply / 2, found["los_after"] > supply / 2, found["sense_mv"]
+
+
+class Block:
+    """Runs of the detector alone at one corner and sample."""
+
+    def __init__(self, directory, header, netlist, tapp, tapn, gain_ohm, supply):
+        self.directory = Path(directory)
+        self.header, self.netlist = header, netlist
+        self.tapp, self.tapn = tapp, tapn
+        self.gain_ohm = gain_ohm
+        self.supply = supply
+        self.sense_mv = None
+        self.runs = 0
+
+    def run(self, before_uapp, after_uapp):
+        """One run from before_uapp stepping to after_uapp; returns los_raw before and after."""
+        volts = lambda uapp: uapp * 1e-6 * self.gain_ohm
+        points = differential_points([(0.0, volts(before_uapp)), (STEP_TIME, volts(after_uapp))])
+        write_stimulus(self.directory / "los_stimulus.sp", points, self.tapp, self.tapn)
+        source = (BENCHES / "los_block.sp").read_text().splitlines()
+        lines = ["* Alfrin loss-of-signal detector, one static run of the level search",
+                 f".include {self.header}", f".include {self.netlist}"]
+        (self.directory / "los_block.sp").write_text("\n".join(lines + source[1:]) + "\n")
+        log = self.directory / "los_block.log"
+        simulate("los_block", self.directory)
+        before, after, sense_mv = read_run(log, self.supply)
+
+        # Every run of a sample must draw the same devices: a change here means that the
+        # mismatch moved between runs and the bisection would mix samples.
+        if self.sense_mv is None:
+            self.sense_mv = sense_mv
+        elif abs(sense_mv - self.sense_mv) > 1e-3:
+            raise LevelError(f"the detector's dark operating point moved between runs ({self.sense_mv} against {sense_mv} mV)")
+        self.runs += 1
+        return before, after
+
+    def keeps_signal(self, uapp):
+        """From signal present down to uapp: True when los_raw stays low."""
+        before, after = self.run(PRESENT_UAPP, uapp)
+        if before:
+            raise LevelError(f"los_raw is not low at {PRESENT_UAPP} uApp before the step")
+        return not after
+
+    def finds_signal(self, uapp):
+        """From dark up to uapp: True when los_raw falls."""
+        before, after = self.run(0.0, uapp)
+        if not before:
+            raise LevelError("los_raw is not high in the dark before the step")
+        return not after
+
+
+def simulate(name, directory):
+    """ngspice on NAME.sp in directory; its log is NAME.log."""
+    log = Path(directory) / f"{name}.log"
+    with log.open("w") as out:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=out,
+                                stderr=subprocess.STDOUT, check=False)
+    if result.returncode != 0:
+        raise LevelError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    errors = [line for line in log.read_text(errors="replace").splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise LevelError(f"{name}: " + "; ".join(errors[:3]))
+    return log
+
+
+def lane_tap(directory, header, netlist):
+    """The lane's own run at 10 uA of light: the tap's DC levels and its gain at 10 MHz."""
+    source = (BENCHES / "los_tap.sp").read_text().splitlines()
+    lines = ["* Alfrin loss-of-signal tap of the lane", f".include {header}", f".include {netlist}"]
+    (Path(directory) / "los_tap.sp").write_text("\n".join(lines + source[1:]) + "\n")
+    try:
+        return read_figures(simulate("los_tap", directory), ["tapp_v", "tapn_v", "tap_gain_dbohm"])
+    except ModelError as failure:
+        raise LevelError(str(failure)) from None
+
+
+def search(level, above):
+    """One level by bisection, each step printed. A level outside the range is printed and
+    given as the bound beyond which it lies, which fails its row on either side."""
+    def report(step, trial, result):
+        print(f"{level} step {step}: {trial:.4f} uApp, {'above' if result else 'below'}", flush=True)
+
+    try:
+        low, high = bisect(above, LOWEST_UAPP, HIGHEST_UAPP, STEPS, report)
+    except RangeError as outside:
+        print(f"{level}: {outside}")
+        return LOWEST_UAPP if outside.below else HIGHEST_UAPP
+    return math.sqrt(low * high)
+
+
+def main():
+    try:
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise LevelError(f"{missing} is not set; run this through signoff") from None
+
+    # The lane's deck includes the fixture and the receiver by relative path.
+    for folder in ("benches", "cells"):
+        link = directory / folder
+        if link.is_symlink():
+            link.unlink()
+        link.symlink_to(Path.cwd() / folder)
+
+    # LANE
+    tap = lane_tap(directory, header, netlist)
+    gain_ohm = 10 ** (tap["tap_gain_dbohm"] / 20)
+    print(f"tap: {tap['tapp_v']:.4f} V and {tap['tapn_v']:.4f} V, {gain_ohm * 1e-3:.2f} kOhm "
+          f"({gain_ohm * 1e-6 * 1e3:.2f} mVpp a uApp)")
+    block = Block(directory, header, netlist, tap["tapp_v"], tap["tapn_v"], gain_ohm, supply)
+
+    # STEADY LIGHT
+    # Signal present, then the tap's DC levels alone, with this sample's offset on them.
+    before, after = block.run(PRESENT_UAPP, 0.0)
+    if before:
+        raise LevelError("los_raw is not low before the steady-light step")
+    steady_stuck = 0 if after else 1
+
+    # ASSERT AND DEASSERT
+    assert_uapp = search("assert", block.keeps_signal)
+    deassert_uapp = search("deassert", block.finds_signal)
+
+    figures = {
+        "assert_uapp": assert_uapp,
+        "deassert_uapp": deassert_uapp,
+        "hysteresis_db": hysteresis_db(assert_uapp, deassert_uapp),
+        "tap_gain_dbohm": tap["tap_gain_dbohm"],
+        "tap_offset_mv": (tap["tapp_v"] - tap["tapn_v"]) * 1e3,
+        "steady_stuck": steady_stuck,
+        "detector_ua": read_figures(directory / "los_block.log", ["detector_ua"])["detector_ua"],
+        "sense_mv": block.sense_mv,
+        "block_runs": block.runs,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise LevelError(f"{name} is not finite")
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LevelError, ModelError, ValueError) as failure:
+        print(f"los_levels: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -59,7 +59,7 @@ echo "tia_offset_mv = $&tia_offset_mv"
 ac dec 40 1meg 3g
 let d0 = v(xpath.tia_dum) - v(xpath.tia_sig)
 let d1 = v(c1p) - v(c1n)
-let d2 = v(xpath.c2p) - v(xpath.c2n)
+let d2 = v(c2p) - v(c2n)
 let d3 = v(xpath.c3p) - v(xpath.c3n)
 let d4 = v(outp) - v(outn)
 let h1 = d1 / d0

@@ -81,6 +81,8 @@ XMCLD cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=
 XMCLO c1 cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOP present_raw c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 uA at balance
 XMON present_raw nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Left floating in power-down, c1 leaked to a microvolt over vdd, so it is held there.
+XMPDC c1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT
 * en low forces los_raw high while the stages above float.

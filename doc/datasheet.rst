@@ -26,6 +26,8 @@ Block diagram
                                    │ correction                      sense │
                              doc_loop: R_int ── DAMC ── gm_c ◄─────────────┘
 
+    cell 2 outputs ──[los_detector]── los_raw ──[los_filter, logic]── los
+
     vdd ───[switch, rail_filter]─── vdd_tia, both TIAs
     en ────[bias_lane]───── vbp for every tail, vcas for the TIA cascodes
     iref ──[bias_ref]────── vbn, the only net that two lanes share besides the supplies
@@ -54,9 +56,16 @@ Block diagram
    * - ``bias_lane``
      - The lane's mirror from ``vbn`` into its PMOS diode for ``vbp``, the ``vcas`` replica, and
        the power-down switches with their gates.
+   * - ``los_detector``
+     - Loss-of-signal detector on cell 2's outputs: PMOS followers, AC coupling, a gain stage,
+       a second AC coupling, a rectifier against a replica rectifier on a threshold chain,
+       and a comparator whose output switches the chain for hysteresis.
    * - ``lane``, ``receiver``, ``dual_receiver``
-     - Tops. A lane holds ``bias_lane``, the signal path and the DOC loop. ``receiver`` is
-       ``bias_ref`` with one lane, ``dual_receiver`` ``bias_ref`` with two.
+     - Tops. A lane holds ``bias_lane``, the signal path, the DOC loop and the detector.
+       ``receiver`` is ``bias_ref`` with one lane, ``dual_receiver`` ``bias_ref`` with two.
+   * - ``los_filter``
+     - Synthesizable SystemVerilog (``rtl/los_filter.sv``), one a lane in the integrator's
+       logic: synchroniser and debounce counts from ``los_raw`` to ``los``.
 
 Pins
 ----
@@ -100,17 +109,22 @@ table under Results.
      - 1.8 V CMOS level on ``vdd``. High runs the lane, low powers it down.
      - Two small inverters in ``bias_lane``. The benches drive it through 1 kΩ with 200 ps
        edges.
+   * - ``los_raw``
+     - output
+     - 1.8 V CMOS level on ``vdd``. High means no signal. High whenever ``en`` is low.
+     - A CMOS gate of W 1 µm and 0.5 µm, for one logic input. Asynchronous: it must pass
+       ``los_filter`` or another synchroniser.
    * - ``vdd``
      - supply
      - 1.71 to 1.89 V
-     - 3.8 mA at tt with 10 µA of light, under 0.2 µA a lane with ``en`` low.
+     - 3.9 mA at tt with 10 µA of light, under 0.5 µA a lane with ``en`` low.
    * - ``vss``
      - ground
      - 0 V
      -
 
 ``dual_receiver`` has the pins of each lane with ``_a`` and ``_b`` after ``iin``, ``outp``,
-``outn`` and ``en``, and one ``vpd``, ``iref``, ``vdd`` and ``vss`` for both.
+``outn``, ``los_raw`` and ``en``, and one ``vpd``, ``iref``, ``vdd`` and ``vss`` for both.
 
 Operating conditions
 --------------------
@@ -195,15 +209,96 @@ With ``en`` high the lane runs as the tables above describe. With ``en`` low:
 
 - the lane's mirror branch and ``vcas`` replica feed are cut, ``vbp`` is pulled to ``vdd`` and
   ``vcas`` to ``vss``, so every tail stops;
-- a PMOS switch opens the TIA rail, and matched NMOS switches clamp both TIA inputs to ``vss``,
-  so a lit photodiode stays reverse-biased and no node rises above ``vdd``;
+- a high-threshold PMOS switch opens the TIA rail, and matched NMOS switches clamp both TIA
+  inputs to ``vss``, so a lit photodiode stays reverse-biased and no node rises above ``vdd``;
+- the detector's tails stop with ``vbp`` and ``los_raw`` is held high;
 - ``bias_ref`` keeps running for the other lane.
+
+The lane then draws leakage alone, which peaks with fast devices at 100 °C and 1.89 V. The
+row ``powerdown_current_hot`` holds it there, and the table under Results gives the four
+corners.
 
 When ``en`` rises the tails come back as ``vbp`` slews down, in about 250 ns at tt (the supply
 current of the two-lane data run). The input clamps are released only once ``vcas`` is up, so
 the inputs never follow the recovering rail. The DOC loop then acquires the average light with
 data running. The limited data are received without error well before the loop has settled, and
-the lane meets its rows from 40 µs after ``en``.
+the 128 bits sent from 5 µs after ``en`` are received without error at every corner.
+
+Loss of signal
+--------------
+
+Each lane tells its integrator when its light or its data is gone. The detector senses
+modulation, not average light, so steady light with no data reads as no signal. It taps
+cell 2's outputs, where 1.5 µApp of light is a few tens of millivolts, through two PMOS
+followers that add about 2 fF to each tap. The tap carries the untrimmed offsets of cell 3 and
+the buffer, which the DOC loop does not null there, so the detector cuts the DC with an AC
+coupling at about 0.7 MHz. A degenerated gain stage, a second AC coupling and a rectifier
+follow. A replica rectifier reads a threshold chain, a reference current from ``vbp`` through
+resistors of the cells' kind, so the threshold follows the cells' I·R over the corners. The
+comparator's output selects the chain's outer taps while it reads no signal and its inner taps
+after, which sets the hysteresis. ``los_raw`` is high for no signal.
+
+The assert level A is the largest light amplitude at which ``los_raw`` rises from signal
+present, and the deassert level D the smallest at which it falls from dark, both on 10 µA of
+average light with PRBS7 at 400 Mb/s. They come from static runs of the detector, bisected, with
+the tap's gain from the lane's own AC run at the corner and the tap's operating point with its
+offset, never from a ramp of the light, whose lag would read as hysteresis. The mismatch rows
+at tt take each sample's tap offset and detector together.
+
+``los_filter`` runs in the integrator's logic on a 50 MHz clock, one for each lane.
+
+.. list-table:: ``los_filter`` ports
+   :header-rows: 1
+   :widths: 12 12 50
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - 50 MHz
+   * - ``rst_n``
+     - input
+     - Asynchronous reset, low active. Sets ``los``.
+   * - ``en``
+     - input
+     - The lane's ``en``. Low sets ``los`` at once and holds the filter in its no-signal state.
+   * - ``los_raw``
+     - input
+     - The detector's output, asynchronous. A two-stage synchroniser takes it.
+   * - ``los``
+     - output
+     - High for loss of signal.
+
+.. list-table:: ``los_filter`` counts
+   :header-rows: 1
+   :widths: 20 12 14 40
+
+   * - Parameter
+     - Clocks
+     - At 50 MHz
+     - Rule
+   * - ``ASSERT_COUNT``
+     - 64
+     - 1.28 µs
+     - ``los`` rises after the synchronised ``los_raw`` has been high for this many clocks in a
+       row.
+   * - ``DEASSERT_COUNT``
+     - 512
+     - 10.24 µs
+     - ``los`` falls after it has been low for this many clocks in a row. Any clock at the
+       other level restarts the count.
+
+The deassert count covers the DOC loop's acquisition. Data that returns from dark finds the
+correction near zero, and the bits are wrong until the loop has moved the slicing level. In
+chain runs from dark the bits were error-free from 0.5 µs after the data's return at tt,
+ss_cold, ff_cold and at ff, 100 °C, 1.71 V, so 10.24 µs leaves the loop twenty times that.
+
+The chain's LOS rows run the whole lane with its detector in ngspice and ``los_filter`` in
+Icarus through ``d_cosim``, its clock from a source with 200 ps edges. The filter goes through
+the kit's stock OpenROAD flow on sky130hd at 50 MHz with a 5 % derate, timed at ss, 100 °C,
+1.60 V and ff, −40 °C, 1.95 V. The table "Loss of signal" under Results gives the levels and
+times at each corner, and the README gives the flow's slack and area.
 
 Two lanes
 ---------

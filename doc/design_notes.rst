@@ -623,6 +623,36 @@ The edges now sit in bits 16 and 40, so most of the ramp falls inside the measur
 victim's eye moved by less than 1 mV at every corner (``signoff sim signoff/alfrin.toml
 two_lane_data`` at each corner, before and after).
 
+LOS detector: ripple ate the hysteresis
+---------------------------------------
+
+The first detector showed 1.0 dB of hysteresis from a 3.1 dB step of its threshold (the level
+bench at tt). At each run of equal bits the rectifier output dipped by up to 34 mV, and the
+comparator tripped on the dips. A 50 kOhm and 1 pF filter on both rectifier outputs averages
+them over about 50 ns, and the hysteresis now follows the resistor step (3.5 to 4.3 dB at the
+four corners).
+
+LOS detector: tail mismatch read as signal
+------------------------------------------
+
+With the threshold fed through a replica of the gain stage, 7 of 30 mismatch samples at tt
+never asserted on steady light. Each stage's output rests on its own tail currents, about 4 %
+apart, which is 13 mV on 0.36 V at the rectifier. A second AC coupling after the gain stage
+puts both rectifiers on the same bias, and the replica is now the rectifier alone.
+
+LOS detector: soft rectifier at the assert level
+------------------------------------------------
+
+With about 150 mV at the rectifier the comparator had about 10 mV of margin in the assert
+state against about 8 mV sigma of rectifier and comparator offset. Four of 30 samples at tt
+never asserted, and mean minus three sigma of A was 1.32 uApp. The gain stage now runs 16 uA a
+side with its output at 0.7 V, the threshold at the rectifier is about twice as large, and the
+comparator loads are 4 um by 4 um. Mean minus three sigma of A is 2.03 uApp.
+
+A bisection trial within about 1 % of a level can leave ``los_raw`` mid-swing at the end of its
+hold, because regeneration is slow that close to the trip. Such a run is judged against half
+the supply, and only the state before the step must be settled.
+
 Rail switch leakage when hot
 ----------------------------
 
@@ -676,3 +706,19 @@ LOS filter bench
   ``en`` high, and the same slip then gives 3108 unknown samples.
 - OpenSTA's worst slack comes back in seconds. The flow bench prints it in nanoseconds and
   rejects a slack longer than the 20 ns period, which would mean that no path was timed.
+
+LOS detector node over vdd in power-down
+----------------------------------------
+
+The first whole run with the detector failed ``powerdown_with_light`` at tt and ss_cold by
+0.001 mV. With ``en`` low the comparator's output node ``c1`` floated, leakage charged it
+about a microvolt over ``vdd``, and the body node of its load device followed. A small PMOS
+now holds ``c1`` at ``vdd`` while ``en`` is low, and the row reads 0 mV at every corner again
+(``signoff sim signoff/alfrin.toml powerdown_light`` at the four corners).
+
+Model bench lost a tap
+----------------------
+
+The same run failed ``model_low_cutoff`` at every corner because ``benches/front_end.sp`` still
+probed cell 2's outputs inside ``signal_path``, where they had become ports of the cell. The
+deck now reads them on the bench's own nets.

@@ -3,7 +3,8 @@
 Alfrin is a 400 Mb/s optical receiver front end for SKY130, in one lane (`receiver`) or in two
 lanes that share one bias reference (`dual_receiver`). Each lane takes photodiode current and
 delivers limited differential data to a lane sampler, with more than 90 dBohm of
-transimpedance, and each has its own power-down input `en`. Its DC-offset cancellation (DOC)
+transimpedance. Each has its own power-down input `en` and a loss-of-signal output `los_raw`,
+which the synthesizable `los_filter` debounces into `los`. Its DC-offset cancellation (DOC)
 loop integrates on a differential active Miller capacitor (DAMC), which multiplies 14 pF of MIM
 per side by the gain of a small differential stage and so replaces the hundreds of picofarads
 that such a loop would otherwise need off chip. The technique comes from "A Fully Integrated
@@ -25,6 +26,7 @@ Application".
                                 │ correction                      sense │
                           doc_loop: R_int ── DAMC ── gm_c ◄─────────────┘
  vdd ──[switch, rail_filter]── vdd_tia, both TIAs
+ cell 2 outputs ──[los_detector]── los_raw ──► los_filter (logic, clk) ──► los
 ```
 
 `receiver` is `bias_ref` with one lane. The two TIAs form a pseudo-differential pair: the
@@ -40,6 +42,18 @@ feeds its own `vcas` replica. With `en` low the lane's mirror branch and replica
 rail, and matched switches clamp both TIA inputs to `vss`, so a lit photodiode stays
 reverse-biased. The clamp is released only once `vcas` is up again, because a TIA whose
 cascode is still off lets its input follow the recovering rail. The other lane keeps running.
+
+The loss-of-signal detector senses modulation, not average light, so steady light with no
+data reads as no signal. It taps cell 2's outputs through two small followers and cuts their
+DC with an AC coupling, because the tap carries the untrimmed offsets of cell 3 and the
+buffer. A gain stage and a rectifier follow, and a comparator holds the rectified level
+against a replica rectifier on a threshold chain, a current from `vbp` through resistors of the
+cells' kind, so the threshold follows the cells' gain over the corners. The comparator's own
+output moves the chain's tap, which gives about 3.5 dB of hysteresis. `los_filter`
+(`rtl/los_filter.sv`) synchronises `los_raw` to the integrator's 50 MHz clock and changes
+`los` only after the other level has held for 64 clocks (rising) or 512 clocks (falling). The
+longer count covers the DOC loop's acquisition after the light returns from dark. Reset and
+`en` low give `los` high.
 
 The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, modes, every row at
 every corner with the schematic and the extracted DOC loop side by side, the two-lane figures,
@@ -115,12 +129,13 @@ crossings`).
 
 ## Use
 
-Required tools: `signoff`, ngspice 45, Magic, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`. `signoff` is the
-sign-off, and only a run whose last line reads SIGNOFF PASS is signed off. `make test` prints
-`signoff/pending`, the figures that are still short of an aim or a budget of the plan and the
-parts of the later work not built yet (the loss-of-signal detector and the lane's other drawn
-leaves), each with its reason.
+Required tools: `signoff`, ngspice 45 with its `d_cosim` bridge to Icarus, Icarus Verilog 13,
+Verilator, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
+Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, GNU make and Python 3.11 with the
+packages in `requirements.txt`. `signoff` is the sign-off, and only a run whose last line
+reads SIGNOFF PASS is signed off. `make test` prints `signoff/pending`, the figures that are
+still short of an aim or a budget of the plan or missed at a crossing, and the part of the
+later work not built yet (the lane's other drawn leaves), each with its reason.
 
 On a fresh machine:
 
@@ -129,7 +144,8 @@ make          # the DOC loop's GDS, typical-corner benches, a results table and 
 make test     # pytest, the sizing scripts, the GDS, signoff run on each configuration, the pending list
 ```
 
-`make gmid` sweeps the kit's devices into gm/ID tables under `build/gmid`, and `make sizing`
+`make rtl` compiles `los_filter` for the chain's benches, and `make flow` runs the stock
+OpenROAD flow on it under `build/logic/flow`, as the `logic_flow` bench does. `make gmid` sweeps the kit's devices into gm/ID tables under `build/gmid`, and `make sizing`
 prints each block's widths from them beside the widths its cell draws. `make layout` draws the
 DOC loop into `build/layout/doc_loop.gds` with Magic, and `make layout-plot` renders it to
 `doc/img/doc_loop_layout.png`. `make crossings` runs each block's shortest bench, the eye and
@@ -153,10 +169,26 @@ dc478cc with an empty HOME, inside the specification's 30-minute aim. The wake-u
 | `outp`, `outn` | output | Limited differential data, `outp - outn` rises with light; 20 fF per side |
 | `iref` | input | 20 uA reference current into the receiver |
 | `en` | input | 1.8 V CMOS level on `vdd`; high runs the lane, low powers it down |
+| `los_raw` | output | 1.8 V CMOS level on `vdd`, high for no signal and whenever `en` is low; asynchronous |
 | `vdd`, `vss` | supply | 1.71 to 1.89 V |
 
 `dual_receiver` has the same ports for each lane, with `_a` and `_b` after `iin`, `outp`,
-`outn` and `en`, and one `vpd`, `iref`, `vdd` and `vss` for both lanes.
+`outn`, `los_raw` and `en`, and one `vpd`, `iref`, `vdd` and `vss` for both lanes.
+
+`los_filter`, one a lane in the integrator's logic:
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | input | 50 MHz |
+| `rst_n` | input | Asynchronous reset, low active; sets `los` |
+| `en` | input | The lane's `en`; low sets `los` at once and holds the filter in its no-signal state |
+| `los_raw` | input | The lane's `los_raw`, through a two-stage synchroniser |
+| `los` | output | High for loss of signal |
+
+| Parameter | Default | Rule |
+|---|---|---|
+| `ASSERT_COUNT` | 64 clocks (1.28 us) | `los` rises after the synchronised `los_raw` has been high this many clocks in a row |
+| `DEASSERT_COUNT` | 512 clocks (10.24 us) | `los` falls after it has been low this many clocks in a row |
 
 The photodiode cathode must return to `vpd`, not `vdd`. Ripple on `vpd` reaches the two TIA
 inputs through the photodiode and the dummy MIM, which differ by up to 13.6 % at the capacitor
@@ -167,8 +199,9 @@ corners, and the receiver amplifies the difference by up to 18.4 dB (ss_cold, 1 
 | Folder | What it holds |
 |---|---|
 | `cells/` | One SPICE subcircuit a block, and the tops `lane` (with its `signal_path`), `receiver` and `dual_receiver` |
-| `benches/` | ngspice testbenches run by `signoff`; `surroundings.sp` holds the photodiode, reference and loads they share, `fixture.sp` adds the receiver with `en` high, `switched_fixture.sp` the receiver with `en` driven through 1 kOhm, and `two_lane_fixture.sp` the two lanes with the supply's package |
-| `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye and step measurements, the behavioural model and its bench, the long runs, report, plots and datasheet |
+| `rtl/` | `los_filter` in SystemVerilog and its timing constraints |
+| `benches/` | ngspice testbenches run by `signoff`; `surroundings.sp` holds the photodiode, reference and loads they share, `fixture.sp` adds the receiver with `en` high, `switched_fixture.sp` the receiver with `en` driven through 1 kOhm, `two_lane_fixture.sp` the two lanes with the supply's package, and `los_logic.sp` the clock, reset and `d_cosim` instance of `los_filter`; the logic's testbenches and the flow script are here too |
+| `alfrin/` | gm/ID sweep and sizing, PRBS stimulus, eye, step and LOS measurements, the LOS level bench, the behavioural model and its bench, the long runs, report, plots and datasheet |
 | `sizing/` | One sizing script a block |
 | `layout/` | The Magic script that draws the DOC loop, and the script of its picture |
 | `signoff/` | The locked limits, the configurations of the receiver, the drawn DOC loop and the crossings, and the pending list |

@@ -19,25 +19,29 @@ XRBN an t0 vss sky130_fd_pr__res_high_po_0p35 l=250
 * rectifier reads the outer taps (deassert level) while los_raw is high and the inner ones
 * after. Its centre vr biases the rectifiers' inputs and its foot t0 the gain stage's, both
 * AC-coupled, so neither carries DC current.
+* The rectifiers work close to square law at these levels, which roughly doubles the hysteresis
+* in dB over the ratio of the taps. The step is kept small for that reason.
 XMTH t4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.6 uA
-XRH1 t4 t3 vss sky130_fd_pr__res_high_po_1p41 l=23.3 ; 5.65 kOhm, about 4 dB of hysteresis
-XRA1 t3 vr vss sky130_fd_pr__res_high_po_1p41 l=57.2 ; 13.45 kOhm, assert near 3.6 uApp at tt
-XRA2 vr t1 vss sky130_fd_pr__res_high_po_1p41 l=57.2
-XRH2 t1 t0 vss sky130_fd_pr__res_high_po_1p41 l=23.3
-XRCM t0 vss vss sky130_fd_pr__res_high_po_0p35 l=21.2 ; 21.2 kOhm, t0 near 0.14 V and vr near 0.27 V
+XRH1 t4 t3 vss sky130_fd_pr__res_high_po_1p41 l=7.5 ; 2.0 kOhm, about 2.7 dB of hysteresis at tt
+XRA1 t3 vr vss sky130_fd_pr__res_high_po_1p41 l=61.3 ; 14.4 kOhm, assert near 2.8 uApp at tt
+XRA2 vr t1 vss sky130_fd_pr__res_high_po_1p41 l=61.3
+XRH2 t1 t0 vss sky130_fd_pr__res_high_po_1p41 l=7.5
+XRCM t0 vss vss sky130_fd_pr__res_high_po_0p35 l=21.2 ; 21.2 kOhm, t0 near 0.14 V and vr near 0.25 V
 XMSDP rp los_raw t4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSDN rn los_raw t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSAP rp present t3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSAN rn present t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * GAIN STAGE
-* Biased from t0, near 0.14 V, to leave the tails their headroom. Degeneration keeps the gain
-* of about 5 linear to past the deassert level, and the output rests near 0.7 V, which the AC
-* coupling after it allows.
+* Biased from t0, near 0.14 V, to leave the tails their headroom. The output rests near 0.7 V,
+* which the AC coupling after it allows.
+* The pair is short and wide, close to weak inversion, for a gain of about 5.3 from the tap at
+* 10 MHz. Each dB here lowers the rectifier and comparator offsets seen from the tap, which set
+* the spread of the assert level under mismatch.
 XMGTA gsa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; 16 uA
 XMGTB gsb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XMGP ga ap gsa gsa sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMGN gb an gsb gsb sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMGP ga ap gsa gsa sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMGN gb an gsb gsb sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XRGD gsa gsb vss sky130_fd_pr__res_high_po_0p69 l=3.2 ; 2 kOhm
 XRGA ga vss vss sky130_fd_pr__res_high_po_0p69 l=94 ; 45 kOhm
 XRGB gb vss vss sky130_fd_pr__res_high_po_0p69 l=94
@@ -52,11 +56,11 @@ XRXB xb vr vss sky130_fd_pr__res_high_po_0p35 l=250
 
 * RECTIFIERS
 * The common source follows the lower gate, fast down and slewing up at 4 uA into its capacitor.
-XMRTS ssig vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=4.18 ps=4.18 ; 4 uA
+XMRTS ssig vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA, long for matching
 XMRSA vss xa ssig ssig sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRSB vss xb ssig ssig sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCFS vss ssig vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.8 pF
-XMRTR srep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=4.18 ps=4.18
+XMRTR srep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRRA vss rp srep srep sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRRB vss rn srep srep sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCFR vss srep vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -70,13 +74,13 @@ XRFR srep rfil vss sky130_fd_pr__res_high_po_0p35 l=50
 XCFFR vss rfil vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * COMPARATOR
-* The rectified levels sit near 0.8 V, so the pair is of low threshold to keep its tail out of
+* The rectified levels sit near 0.7 V, so the pair is of low threshold to keep its tail out of
 * triode at ff_cold.
 XMB1 nb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=4.18 ps=4.18 ; 4 uA
 XMB2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCT ct nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 uA
-XMCS cd sfil ct vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCR c1 rfil ct vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCS cd sfil ct vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; large, for its offset
+XMCR c1 rfil ct vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCLD cd cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for its offset
 XMCLO c1 cd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOP present_raw c1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 6 uA at balance

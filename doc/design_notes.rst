@@ -647,11 +647,40 @@ With about 150 mV at the rectifier the comparator had about 10 mV of margin in t
 state against about 8 mV sigma of rectifier and comparator offset. Four of 30 samples at tt
 never asserted, and mean minus three sigma of A was 1.32 uApp. The gain stage now runs 16 uA a
 side with its output at 0.7 V, the threshold at the rectifier is about twice as large, and the
-comparator loads are 4 um by 4 um. Mean minus three sigma of A is 2.03 uApp.
+comparator loads are 4 um by 4 um. Mean minus three sigma of A rose from 1.32 to 2.03 uApp.
 
 A bisection trial within about 1 % of a level can leave ``los_raw`` mid-swing at the end of its
 hold, because regeneration is slow that close to the trip. Such a run is judged against half
 the supply, and only the state before the step must be settled.
+
+LOS detector: the tap gain sets the spread
+------------------------------------------
+
+At ff, 100 C, 1.71 V with low passives the deassert level D was 14.05 uApp against the 10 uApp
+row (``signoff sim`` of ``los_levels`` at that crossing), while the four corners met it. The
+threshold referred to the tap stayed within 121 to 155 mVpp over the corners and that
+crossing, but the tap's gain falls by 9.8 dB from ss_cold (94.4 dBohm) to the crossing
+(84.5 dBohm), and the detector's own gain stage loses another 1.4 dB there. A gain stage whose
+gain is a resistor ratio would need far more than the 100 uA budget, because 1/gm is about
+6 kOhm against 1 kOhm of degeneration a side. We used the window between the limits better
+instead, in three attempts:
+
+- A wider, shorter gain pair (W 24, L 0.5, a gain of 5.3 from the tap at tt, was 4.2),
+  rectifier tails of W 4, L 1, a comparator pair of W 16, L 2, and comparator loads of 8 by
+  8 um with a W 12, L 8 output device. The comparator became too slow: at the crossing
+  ``los_raw`` had not settled 250 ns into the run, and at tt the bench read 11 dB of
+  hysteresis.
+- The same with the loads back at 4 by 4 um and the output device at W 6, L 4, and the
+  hysteresis step cut from 5.65 to 2.4 kOhm. With the threshold raised to keep ss_cold's
+  assert level, D at the crossing read 10.69 uApp, still over.
+- A threshold chain of 2 x 14.4 kOhm with 2.0 kOhm steps. D reads 9.52 uApp at the crossing
+  and A 1.74 uApp at ss_cold, and at tt under mismatch A's mean less three sigma is
+  1.67 uApp and D's mean plus three sigma 4.77 uApp.
+
+The crossing is now the row ``los_deassert_level_fast_hot``. Its margin is about 5 %, against
+the bench's bisection step of about 1.4 %. The rectifiers work close to square law at these
+levels, so the hysteresis does not follow the resistor step: 2.6 to 2.9 dB at tt, ss_cold and
+ff_cold, and 3.9 dB hot.
 
 Rail switch leakage when hot
 ----------------------------

@@ -4,9 +4,10 @@ Design review
 R1 to R10 are the faults found in the plan before any circuit existed, from the requirements
 and the plan alone. S1 to S3 come from a second reading of the plan and the specification.
 C1 to C10 come from the crossings of the specification's ranges, from drawing the DOC loop and
-from the behavioural model. R12 to R14 come from the review of the second lane and the
-power-down mode before they were built (R11 and R15 concern the loss-of-signal detector, which
-is not built yet), and C11 from the two-lane runs. Their figures come from ``signoff run
+from the behavioural model. R11 to R15 come from the review of the second lane, the
+power-down mode and the loss-of-signal detector before they were built, C11 from the two-lane
+runs, R16 and R17 from the review of the built two lanes, and C12 from the detector's level
+bench at a crossing. Their figures come from ``signoff run
 signoff/alfrin.toml`` by ``make signoff`` on a clean clone of commit a26262c on 2026-12-21,
 which ended SIGNOFF PASS.
 Each finding is a concrete failing case. The last column names the run that covers it and
@@ -211,16 +212,32 @@ crossings``.
        at tt). ``signoff run signoff/alfrin.toml``: it fails ``low_cutoff_cap_low`` (108.0 kHz
        at ss_cold). Model figures from ``signoff sim signoff/alfrin.toml model`` on a patched
        copy.
+   * - R11
+     - The DOC loop nulls the buffer output, not cell 2's, so the LOS tap carries cell 3's
+       untrimmed offset, about +-9 mV at 3 sigma, as large as the threshold there. A
+       DC-coupled detector in a 3-sigma part reads steady light as signal and LOS never rises,
+       while every row on matched devices passes.
+     - serious
+     - PMOS followers and an AC coupling at about 0.7 MHz ahead of the gain stage, a second AC
+       coupling ahead of the rectifier, and the tap's offset of each sample taken into the
+       level bench.
+     - ``los_steady_light_mismatch``: LOS rises on steady light in 30 of 30 samples at tt,
+       with tap offsets from -7.4 to 10.1 mV (sigma 4.2 mV). ``los_assert_level_mismatch``
+       1.67 uApp (mean less 3 sigma) and ``los_deassert_level_mismatch`` 4.77 uApp (mean plus
+       3 sigma).
    * - R12
-     - Waking a lane while data runs finds the DOC loop discharged, and with data its drive is
-       about half the limited swing, so it acquires more slowly than on DC light. The plan had
-       quoted 12 us of DOC settling where the crossings record 25.8 us.
+     - Data returning from dark finds the correction near zero, so the zero bits sit on the
+       slicing level until the DOC loop has moved it, while the detector sees amplitude within
+       a microsecond. Waking a lane while data runs finds the loop discharged in the same way.
+       The plan had quoted 12 us of DOC settling where the crossings record 25.8 us.
      - moderate
-     - Wake-up allows 40 us with data running throughout, and the run prints its time to
-       error-free data.
-     - ``wake_up`` row at every corner: 0 errors in the 128 bits from 40 us after ``en`` rises.
-       The first run of 128 error-free bits starts 0.63 to 0.86 us after ``en``, because the
-       limited data slice correctly long before the loop has settled.
+     - The deassert count is 512 clocks (10.24 us), and the deassert row counts errors in the
+       128 bits after LOS falls. The wake-up row judges the bits from 5 us after ``en``.
+     - ``los_deassert_errors``: 0 errors at every corner, with LOS falling 10.35 to 10.37 us
+       after the data returns. Chain runs from dark were error-free from 0.5 us after the
+       data's return at tt, ss_cold, ff_cold and at ff, 100 C, 1.71 V. ``wake_up``: 0 errors
+       from 5 us after ``en`` at every corner, and the first run of 128 error-free bits starts
+       0.63 to 0.88 us after ``en``.
    * - R13
      - With ``en`` low and ``vcas`` at ``vss``, 20 uA of light leaves ``iin`` through the pull-up
        and R_F into ``vdd_tia``, which lifts it to about 2.1 V at 1.89 V, past the 1.95 V of the
@@ -236,8 +253,33 @@ crossings``.
        49 uA a detector.
      - moderate
      - Detector at most 100 uA, and two lanes with their detectors at most 14.4 mW at tt.
-     - ``two_lane_power``: 13.78 mW at tt for two lanes with no detector, measured in the
-       two-lane data run, which leaves 0.62 mW for two detectors of 0.36 mW.
+     - ``two_lane_power``: 14.06 mW at tt for two lanes with their detectors, measured in the
+       two-lane data run. A detector draws 75.1 uA at tt (the level bench).
+   * - R15
+     - Measuring A and D within CI's time forces an amplitude ramp, whose lag alone shows
+       about 2 dB of hysteresis, so a comparator without any would pass.
+     - moderate
+     - A and D by bisection of short static runs of the detector, driven through the tap's
+       source impedance at the tap's operating point, with the tap's gain from the lane's own
+       AC run at the corner. The chain runs keep data only where the detector needs it.
+     - ``los_levels`` at every corner prints each of its 8 bisection steps a level:
+       ``los_hysteresis`` 3.50 dB at worst (ff_cold). CI's wall time on a clean clone is in
+       the README.
+   * - R16
+     - Power-down leaks 15.9 uA at ff, 100 C, 1.89 V, inside the specified ranges, against the
+       10 uA row, which the four corners pass at 0.17 uA. The rail switch, 300 um of
+       ``pfet_01v8`` at L 0.15 with its gate at ``vdd``, passes 15.6 uA into ``vdd_tia`` and on
+       through each TIA's load and R_F into its input clamp.
+     - serious
+     - The rail switch is 360 um of ``pfet_01v8_hvt``, which leaks 6 nA there.
+     - ``powerdown_current_hot``: 0.43 uA at ff, 100 C, 1.89 V with the detector in place.
+   * - R17
+     - ``wake_up`` judged the bits from 40 us after ``en`` although the lane is error-free from
+       0.63 to 0.86 us, and at 6 to 7 minutes a corner it was CI's longest run.
+     - moderate
+     - The window starts 5 us after ``en``, which asks more of the lane.
+     - ``wake_up`` at every corner, 0 errors. Its run at tt takes 75 s of CPU instead of 284 s
+       (without the detector), because the grid over the measured bits now dominates.
    * - C11
      - The input clamps first followed ``sleep``. When a lane woke after 60 ns off, its rail
        came back within a few nanoseconds while ``vcas`` took about 30 ns, so the TIA output
@@ -248,3 +290,11 @@ crossings``.
        once ``vcas`` trips a gate on the way up.
      - ``mode_change_inputs`` in the two-lane data run and ``wake_up_inputs`` in the wake-up
        run, every corner: each input stays below ``vpd``.
+   * - C12
+     - At ff, 100 C, 1.71 V with low passives the tap's gain is 9.8 dB under ss_cold's, and
+       the first detector's deassert level D read 14.05 uApp there against 10 uApp, while the
+       four corners held.
+     - moderate
+     - More gain ahead of the rectifier, larger rectifier tails and comparator pair, and a
+       smaller hysteresis step, which let both levels move down inside the window.
+     - ``los_deassert_level_fast_hot`` at that crossing in the whole run.

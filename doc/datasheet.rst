@@ -379,10 +379,13 @@ caught in the run that produced the figures above.
      - Four MIM units instead of eight on the N side of C_MA, in schematic and layout alike.
        It moves the model's f_L from 43.5 to 57.6 kHz at tt.
      - ``miller_capacitance_n`` in ``signoff/doc_loop.toml`` (7.68 pF against 14.5 pF) and
-       ``low_cutoff_cap_low`` in ``signoff/alfrin.toml`` (108.0 kHz against 100 kHz).
+       ``low_cutoff_cap_low`` in ``signoff/alfrin.toml`` (107.9 kHz against 100 kHz).
    * - ``rint_via_missing``
      - The via between the last P strip of R_int and the DAMC gate left out of the layout.
      - LVS in ``signoff/doc_loop.toml``.
+   * - ``los_assert_short``
+     - ``los_filter``'s assert count compared one short, so ``los`` rises a clock early.
+     - ``logic_bench`` in ``signoff/alfrin.toml`` (1788 failures against 0).
 
 Layout
 ------

@@ -7,9 +7,10 @@ C1 to C10 come from the crossings of the specification's ranges, from drawing th
 from the behavioural model. R11 to R15 come from the review of the second lane, the
 power-down mode and the loss-of-signal detector before they were built, C11 from the two-lane
 runs, R16 and R17 from the review of the built two lanes, and C12 from the detector's level
-bench at a crossing. Their figures come from ``signoff run
-signoff/alfrin.toml`` by ``make signoff`` on a clean clone of commit a26262c on 2026-12-21,
-which ended SIGNOFF PASS.
+bench at a crossing. The figures of R11, R12 and R14 to R17 and of C12 come from ``signoff run
+signoff/alfrin.toml`` by ``make signoff`` in the working tree of commit a29b981 on 2026-12-21,
+and the others from the same run on a clean clone of commit a26262c earlier that day. Both
+ended SIGNOFF PASS.
 Each finding is a concrete failing case. The last column names the run that covers it and
 what it gave. "All corners" means tt, ss_hot, ss_cold and ff_cold of ``signoff run
 signoff/alfrin.toml``, run by ``.ci/run`` on 2026-12-20, where every chain bench simulates
@@ -209,7 +210,7 @@ crossings``.
      - moderate
      - The slip is the planted fault ``miller_n_half``. Each side's C_MA has a row of its own.
      - ``signoff run signoff/doc_loop.toml``: the fault fails ``miller_capacitance_n`` (7.68 pF
-       at tt). ``signoff run signoff/alfrin.toml``: it fails ``low_cutoff_cap_low`` (108.0 kHz
+       at tt). ``signoff run signoff/alfrin.toml``: it fails ``low_cutoff_cap_low`` (107.9 kHz
        at ss_cold). Model figures from ``signoff sim signoff/alfrin.toml model`` on a patched
        copy.
    * - R11
@@ -253,7 +254,7 @@ crossings``.
        49 uA a detector.
      - moderate
      - Detector at most 100 uA, and two lanes with their detectors at most 14.4 mW at tt.
-     - ``two_lane_power``: 14.06 mW at tt for two lanes with their detectors, measured in the
+     - ``two_lane_power``: 14.05 mW at tt for two lanes with their detectors, measured in the
        two-lane data run. A detector draws 75.1 uA at tt (the level bench).
    * - R15
      - Measuring A and D within CI's time forces an amplitude ramp, whose lag alone shows
@@ -263,7 +264,7 @@ crossings``.
        source impedance at the tap's operating point, with the tap's gain from the lane's own
        AC run at the corner. The chain runs keep data only where the detector needs it.
      - ``los_levels`` at every corner prints each of its 8 bisection steps a level:
-       ``los_hysteresis`` 3.50 dB at worst (ff_cold). CI's wall time on a clean clone is in
+       ``los_hysteresis`` 2.63 dB at worst (ff_cold). CI's wall time on a clean clone is in
        the README.
    * - R16
      - Power-down leaks 15.9 uA at ff, 100 C, 1.89 V, inside the specified ranges, against the

@@ -48,8 +48,8 @@ data reads as no signal. It taps cell 2's outputs through two small followers an
 DC with an AC coupling, because the tap carries the untrimmed offsets of cell 3 and the
 buffer. A gain stage and a rectifier follow, and a comparator holds the rectified level
 against a replica rectifier on a threshold chain, a current from `vbp` through resistors of the
-cells' kind, so the threshold follows the cells' gain over the corners. The comparator's own
-output moves the chain's tap, which gives about 3.5 dB of hysteresis. `los_filter`
+cells' kind, so the threshold follows the cells' I*R over the corners. The comparator's own
+output moves the chain's tap, which sets the hysteresis. `los_filter`
 (`rtl/los_filter.sv`) synchronises `los_raw` to the integrator's 50 MHz clock and changes
 `los` only after the other level has held for 64 clocks (rising) or 512 clocks (falling). The
 longer count covers the DOC loop's acquisition after the light returns from dark. Reset and
@@ -57,27 +57,29 @@ longer count covers the DOC loop's acquisition after the light returns from dark
 
 The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, modes, every row at
 every corner with the schematic and the extracted DOC loop side by side, the two-lane figures,
-the behavioural model's long-record figures and the main curves.
+the loss-of-signal levels and times, the behavioural model's long-record figures and the main
+curves.
 
 ## Results
 
 Worst case over the corners tt, ss_hot, ss_cold and ff_cold (1.71 to 1.89 V, 0 to 100 C) of
-`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` on a clean clone of
-commit a26262c on 2026-12-21. It is the run that the datasheet's tables come from, and their
-header names the commit whose sources it simulated. Its last line reads SIGNOFF PASS, with 37
-of 37 rows met. The benches of the specification's rows run one lane, `receiver`, with `en`
-tied high. Against the run before the lane gained its power-down switches and its own bias
-branch, the bandwidth moved from 492.4 to 489.9 MHz, supply rejection at ss_cold from -8.4 to
--8.6 dB, the offset from 7.2 to 7.0 mV and the TIA overshoot from 5.4 to 5.3 %, and the other
-rows by less than their last digit here (the rail switch's cost is in the design notes). The DOC loop is drawn, and every bench of the chain simulates its
-extracted netlist (C only) inside otherwise schematic blocks. signoff's own table marks these
-rows "met on the schematic", because the other blocks are schematics, and its notes list
-them without `doc_loop`.
+`signoff run signoff/alfrin.toml` (signoff 1.6c), run by `make signoff` in the working tree of
+commit a29b981 on 2026-12-21. It is the run that the datasheet's tables come from, and their
+header names the commit whose sources it simulated. Its last line reads SIGNOFF PASS, with 58
+of 58 rows met and the three planted faults caught, and `signoff/crossings.toml` and
+`signoff/doc_loop.toml` passed in the same `make signoff`. The benches of the specification's
+rows run one lane, `receiver`, with `en` tied high and the loss-of-signal detector in place.
+Against the run of a26262c, before the detector, the bandwidth moved from 489.9 to 483.3 MHz
+(the detector's followers and wiring on cell 2's outputs), the offset from 7.0 to 7.6 mV and
+the power from 6.9 to 7.0 mW, and the other rows by less than their last digit here. The DOC
+loop is drawn, and every bench of the chain simulates its extracted netlist (C only) inside
+otherwise schematic blocks. signoff's own table marks these rows "met on the schematic",
+because the other blocks are schematics, and its notes list them without `doc_loop`.
 
 | Row of the specification | Limit | Worst | Where | Simulated with |
 |---|---|---|---|---|
 | Differential transimpedance at 10 MHz | >= 90 dBohm | 98.0 dBohm | ff_cold | schematic chain, extracted DOC loop |
-| -3 dB bandwidth | >= 280 MHz | 489.9 MHz | ss_hot | schematic chain, extracted DOC loop |
+| -3 dB bandwidth | >= 280 MHz | 483.3 MHz | ss_hot | schematic chain, extracted DOC loop |
 | Low-frequency cutoff | <= 100 kHz | 59.6 kHz | ss_cold | schematic chain, extracted DOC loop |
 | Input-referred noise to 400 MHz (.noise estimate) | <= 250 nA rms | 53.0 nA rms | ss_hot | schematic chain, extracted DOC loop |
 | Supply ripple to output, 1 to 200 MHz | <= 0 dB | -8.6 dB | ss_cold | schematic chain, extracted DOC loop |
@@ -87,29 +89,60 @@ them without `doc_loop`.
 | Bit errors after power-up | 0 | 0 | tt | schematic chain, extracted DOC loop |
 | TIA step overshoot | <= 10 % | 5.3 % | ss_cold | schematic chain, extracted DOC loop |
 | DOC recovery overshoot | <= 10 % | 0.6 % | ff_cold | schematic chain, extracted DOC loop |
-| Output offset, mean and 3 sigma, 50 samples | <= 20 mV | 7.0 mV | tt | schematic chain, extracted DOC loop |
-| Power | <= 25 mW | 6.9 mW | tt | schematic chain, extracted DOC loop |
-| Model against transistors on the cutoff | <= 15 % | 0.85 % | ff_cold | model from block benches, extracted DOC loop |
+| Output offset, mean and 3 sigma, 50 samples | <= 20 mV | 7.6 mV | tt | schematic chain, extracted DOC loop |
+| Power | <= 25 mW | 7.0 mW | tt | schematic chain, extracted DOC loop |
+| Model against transistors on the cutoff | <= 15 % | 0.84 % | ff_cold | model from block benches, extracted DOC loop |
 
 The modes and the two lanes are the project's own rows, met in the same run:
 
 | Row | Limit | Worst | Where | Simulated with |
 |---|---|---|---|---|
-| `powerdown_current`: lane current, `en` low, no light | <= 10 uA | 0.17 uA | ff_cold | `receiver`, schematic |
+| `powerdown_current`: lane current, `en` low, no light | <= 10 uA | 0.008 uA | ss_hot | `receiver`, schematic |
+| `powerdown_current_hot`: the same at ff, 100 C, 1.89 V | <= 10 uA | 0.43 uA | that crossing | `receiver`, schematic |
 | `powerdown_with_light`: inputs over `vpd` and nodes over `vdd`, `en` low, 20 uA of light | <= 0 mV | 0 mV | every corner | `receiver`, schematic |
-| `wake_up`: bit errors from 40 us after `en` rises, data running | 0 | 0 | every corner | `receiver`, extracted DOC loop |
+| `wake_up`: bit errors from 5 us after `en` rises, data running | 0 | 0 | every corner | `receiver`, extracted DOC loop |
 | `wake_up_inputs`: inputs over `vpd` after `en` rises | <= 0 mV | -908 mV | ss_cold | `receiver`, extracted DOC loop |
 | `lane_isolation`: own transimpedance over crosstalk, 1 to 400 MHz | >= 60 dB | 111.2 dB | ss_cold | `dual_receiver`, extracted DOC loops |
 | `two_lane_data`: victim errors at 5 uApp beside a 40 uApp aggressor that powers down and back up | 0 | 0 | every corner | `dual_receiver`, extracted DOC loops |
-| `mode_change_inputs`: aggressor's inputs over `vpd` in the same run | <= 0 mV | -829 mV | ss_hot | `dual_receiver`, extracted DOC loops |
-| `two_lane_power`: both lanes running | <= 14.4 mW | 13.78 mW | tt | `dual_receiver`, extracted DOC loops |
+| `mode_change_inputs`: aggressor's inputs over `vpd` in the same run | <= 0 mV | -830 mV | ss_hot | `dual_receiver`, extracted DOC loops |
+| `two_lane_power`: both lanes running, with their detectors | <= 14.4 mW | 14.05 mW | tt | `dual_receiver`, extracted DOC loops |
 
 In power-down with light, both TIA inputs sit at least 1.69 V below `vpd` (ss_hot), and the
 highest lane node is one held exactly at `vdd`. After `en` rises, the first run of 128
-error-free bits starts 0.69, 0.75, 0.86 and 0.63 us later (tt, ss_hot, ss_cold, ff_cold),
-against an aim of 20 us. The victim's eye beside the switching aggressor is 630, 748, 1106 and
-381 mV. The two lanes leave 0.62 mW of the 14.4 mW for the loss-of-signal detectors, which are
-not built yet.
+error-free bits starts 0.69, 0.73, 0.88 and 0.63 us later (tt, ss_hot, ss_cold, ff_cold),
+against an aim of 20 us. The victim's eye beside the switching aggressor is 632, 748, 1111 and
+382 mV.
+
+The loss of signal is held by rows of the project's own, met in the same run. A and D are in
+uApp of light on 10 uA of average light, with PRBS7 at 400 Mb/s:
+
+| Row | Limit | Worst | Where | Simulated with |
+|---|---|---|---|---|
+| `los_assert_level`: A, from static runs of the detector | >= 1.5 uApp | 1.74 uApp | ss_cold | detector, tap gain of the `receiver` chain |
+| `los_assert_level_high_supply`: A at ss, 0 C, 1.89 V | >= 1.5 uApp | 1.55 uApp | that crossing | the same |
+| `los_deassert_level`: D, the same runs | <= 10 uApp | 4.91 uApp | ss_hot | the same |
+| `los_deassert_level_fast_hot`: D at ff, 100 C, 1.71 V, low passives | <= 10 uApp | 9.52 uApp | that crossing | the same |
+| `los_hysteresis`: 20 log10(D/A) | >= 1.5 dB | 2.63 dB | ff_cold | the same |
+| `los_assert_level_mismatch`: A, mean less 3 sigma, 30 samples | >= 1.5 uApp | 1.67 uApp | tt | the same, mismatch |
+| `los_deassert_level_mismatch`: D, mean plus 3 sigma, 30 samples | <= 10 uApp | 4.77 uApp | tt | the same, mismatch |
+| `los_steady_light_mismatch`: samples where LOS does not rise on steady light | 0 | 0 of 30 | tt | the same, mismatch |
+| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | 2.72 us | ss_cold | `receiver` and `los_filter`, extracted DOC loop |
+| `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | 1.58 us | tt | the same |
+| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | 10.37 us | ss_hot | the same |
+| `los_deassert_errors`: errors in the 128 bits after `los` falls | 0 | 0 | every corner | the same |
+
+A detector draws 73 to 76 uA (the level bench at the four corners). The logic's rows run once:
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `logic_bench`: clocks where `los` differs from the reference model | 0 | 0 | Icarus, self-checking testbench |
+| `logic_reset`: unknown `los` samples after reset | 0 | 0 | Icarus, x, z and random inputs around reset |
+| `logic_setup_slack` at 50 MHz, 5 % derate | >= 0 ns | 13.59 ns | routed, ss, 100 C, 1.60 V (15.20 ns at ff, -40 C, 1.95 V) |
+| `logic_hold_slack` | >= 0 ns | 0.269 ns | routed, ff, -40 C, 1.95 V (0.845 ns at ss) |
+| `logic_route_violations`: routing and antenna | 0 | 0 | OpenROAD flow, sky130hd, 629 um^2 of cells |
+
+The planted logic fault, the assert count compared one short, fails `logic_bench` with 1788
+failures.
 
 The stretch rows hold as well: supply ripple under mismatch reaches -13.8 dB (20 samples), and
 the eye at 622 Mb/s is 1008 mV and 0.992 UI at its worst. The project's own rows and the
@@ -121,7 +154,7 @@ budget, and C_MA of 15.27 pF per side after extraction (14.59 pF on the schemati
 a DAMC time constant of 834 us at tt. The planted layout fault, a via left out at the end of
 R_int, fails LVS. The planted circuit faults are caught too: swapped correction outputs fail
 the DOC stability row, and four MIM units instead of eight on one side of C_MA fail that
-side's capacitance row (7.68 pF) and the low-MIM cutoff row (108.0 kHz at ss_cold). `signoff run signoff/crossings.toml` holds the rows that the crossings of
+side's capacitance row (7.68 pF) and the low-MIM cutoff row (107.9 kHz at ss_cold). `signoff run signoff/crossings.toml` holds the rows that the crossings of
 supply, temperature and passives called for (the Crossings table, written by `make
 crossings`).
 

@@ -2,14 +2,13 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from alfrin.model import ModelError, read_figures
+from alfrin.model_bench import BenchError, link_project, run_deck
 from alfrin.prbs import prbs
 
-BENCHES = Path("benches")
 RATE = 400e6
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
@@ -133,12 +132,7 @@ class Block:
         volts = lambda uapp: uapp * 1e-6 * self.gain_ohm
         points = differential_points([(0.0, volts(before_uapp)), (STEP_TIME, volts(after_uapp))])
         write_stimulus(self.directory / "los_stimulus.sp", points, self.tapp, self.tapn)
-        source = (BENCHES / "los_block.sp").read_text().splitlines()
-        lines = ["* Alfrin loss-of-signal detector, one static run of the level search",
-                 f".include {self.header}", f".include {self.netlist}"]
-        (self.directory / "los_block.sp").write_text("\n".join(lines + source[1:]) + "\n")
-        log = self.directory / "los_block.log"
-        simulate("los_block", self.directory)
+        log = run_deck("los_block", self.directory, self.header, self.netlist)
         before, after, sense_mv = read_run(log, self.supply)
 
         # Every run of a sample must draw the same devices: a change here means that the
@@ -165,27 +159,10 @@ class Block:
         return not after
 
 
-def simulate(name, directory):
-    """ngspice on NAME.sp in directory; its log is NAME.log."""
-    log = Path(directory) / f"{name}.log"
-    with log.open("w") as out:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=out,
-                                stderr=subprocess.STDOUT, check=False)
-    if result.returncode != 0:
-        raise LevelError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in log.read_text(errors="replace").splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise LevelError(f"{name}: " + "; ".join(errors[:3]))
-    return log
-
-
 def lane_tap(directory, header, netlist):
     """The lane's own run at 10 uA of light: the tap's DC levels and its gain at 10 MHz."""
-    source = (BENCHES / "los_tap.sp").read_text().splitlines()
-    lines = ["* Alfrin loss-of-signal tap of the lane", f".include {header}", f".include {netlist}"]
-    (Path(directory) / "los_tap.sp").write_text("\n".join(lines + source[1:]) + "\n")
     try:
-        return read_figures(simulate("los_tap", directory), ["tapp_v", "tapn_v", "tap_gain_dbohm"])
+        return read_figures(run_deck("los_tap", Path(directory), header, netlist), ["tapp_v", "tapn_v", "tap_gain_dbohm"])
     except ModelError as failure:
         raise LevelError(str(failure)) from None
 
@@ -212,12 +189,7 @@ def main():
     except KeyError as missing:
         raise LevelError(f"{missing} is not set; run this through signoff") from None
 
-    # The lane's deck includes the fixture and the receiver by relative path.
-    for folder in ("benches", "cells"):
-        link = directory / folder
-        if link.is_symlink():
-            link.unlink()
-        link.symlink_to(Path.cwd() / folder)
+    link_project(directory)
 
     # LANE
     tap = lane_tap(directory, header, netlist)
@@ -258,6 +230,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LevelError, ModelError, ValueError) as failure:
+    except (LevelError, BenchError, ModelError, ValueError) as failure:
         print(f"los_levels: {failure}", file=sys.stderr)
         sys.exit(1)

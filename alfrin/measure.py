@@ -20,8 +20,8 @@ class MeasureError(ValueError):
 
 
 # WAVEFORMS
-def read_waveform(path):
-    """Two columns, time and value, as ngspice's wrdata writes them with a single scale."""
+def read_columns(path, count):
+    """Time and count value columns of a wrdata file with a single scale."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path}: no waveform")
@@ -30,13 +30,12 @@ def read_waveform(path):
         fields = line.split()
         if not fields:
             continue
+        if len(fields) < count + 1:
+            raise MeasureError(f"{path}:{number}: needs time and {'a value' if count == 1 else f'{count} values'}")
         try:
-            values = [float(field) for field in fields[:2]]
+            rows.append([float(field) for field in fields[:count + 1]])
         except ValueError:
             raise MeasureError(f"{path}:{number}: unreadable line") from None
-        if len(values) < 2:
-            raise MeasureError(f"{path}:{number}: needs time and value")
-        rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two points")
     data = np.array(rows)
@@ -44,7 +43,12 @@ def read_waveform(path):
         raise MeasureError(f"{path}: value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return data[:, 0], data[:, 1]
+    return [data[:, column] for column in range(count + 1)]
+
+
+def read_waveform(path):
+    """Two columns, time and value, as ngspice's wrdata writes them with a single scale."""
+    return tuple(read_columns(path, 1))
 
 
 # EYE
@@ -274,32 +278,6 @@ def wake_up(time, value, bit_period, start, t_en, after, count=128, order=7):
 
 
 # LOSS OF SIGNAL
-def read_columns(path, count):
-    """Time and count value columns of a wrdata file with a single scale."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path}: no waveform")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) < count + 1:
-            raise MeasureError(f"{path}:{number}: needs time and {count} values")
-        try:
-            rows.append([float(field) for field in fields[:count + 1]])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unreadable line") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return [data[:, column] for column in range(count + 1)]
-
-
 def logic_edges(time, level, threshold):
     """Times and directions (+1 rising, -1 falling) where level crosses threshold."""
     high = level > threshold

@@ -36,7 +36,7 @@ class BenchError(RuntimeError):
 
 def run_deck(name, directory, header, netlist, params=None, benches=BENCHES):
     """One bench deck on the corner's header and netlist, in directory; returns its log."""
-    lines = [f"* Alfrin {name} bench for the behavioural model", f".include {header}", f".include {netlist}"]
+    lines = [f"* Alfrin {name} bench", f".include {header}", f".include {netlist}"]
     if params:
         lines.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
     source = (benches / f"{name}.sp").read_text().splitlines()
@@ -53,6 +53,15 @@ def run_deck(name, directory, header, netlist, params=None, benches=BENCHES):
     return log
 
 
+def link_project(directory):
+    """Links to the project's benches and cells, which the chain's decks include by relative path."""
+    for folder in ("benches", "cells"):
+        link = directory / folder
+        if link.is_symlink():
+            link.unlink()
+        link.symlink_to(Path.cwd() / folder)
+
+
 def main():
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
@@ -60,12 +69,7 @@ def main():
     except KeyError as missing:
         raise BenchError(f"{missing} is not set; run this through signoff") from None
 
-    # The ac bench includes the fixture and the receiver by relative path.
-    for folder in ("benches", "cells"):
-        link = directory / folder
-        if link.is_symlink():
-            link.unlink()
-        link.symlink_to(Path.cwd() / folder)
+    link_project(directory)
 
     # BLOCKS
     run_deck("limiter_chain", directory, header, netlist)

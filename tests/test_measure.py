@@ -148,7 +148,7 @@ def test_missing_waveform_fails(tmp_path):
     ("single.txt", "fewer"),
     ("empty.txt", "fewer"),
     ("nan.txt", "finite"),
-    ("one_column.txt", "needs time and value"),
+    ("one_column.txt", "needs time and a value"),
 ])
 def test_garbled_waveforms_fail(case, message):
     with pytest.raises(MeasureError, match=message):

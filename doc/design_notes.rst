@@ -692,7 +692,10 @@ current, 15.6 uA, ran through each TIA's load and R_F into its clamp. A single 1
 that crossing leaked 63 nA/um as ``pfet_01v8`` at L 0.15, 0.31 nA/um at L 0.18, and
 0.016 nA/um as ``pfet_01v8_hvt`` at L 0.15, which still carries 85 % of the standard device's
 current at a 13 mV drop at ss. The switch is now 360 um of ``pfet_01v8_hvt``. It leaks 6 nA,
-and the lane draws 0.35 uA there, mostly in the replica feed switch and the ``run`` inverter.
+and the lane without its detector draws 0.35 uA there, mostly in the replica feed switch and
+the ``run`` inverter. The detector alone leaks 76 nA there with ``los_raw`` held at ``vdd``
+(``signoff sim signoff/alfrin.toml los_powerdown --corner ff_cold --at temp=100 --at
+vdd=1.89``), and the whole lane reads 0.43 uA in the row ``powerdown_current_hot``.
 The drop is 11.6 to 14.9 mV, and every headroom, supply and TIA-pair figure stays within 1 mV
 or its last digit of the table above.
 

@@ -187,9 +187,10 @@ and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 
 at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
 `doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
 schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
-the tests use and calls `make test`. On 8 cores `.ci/run` took 16 min 41 s on a clean clone of
-dc478cc with an empty HOME, inside the specification's 30-minute aim. The wake-up bench, about
-10 minutes a corner, is its longest run.
+the tests use and calls `make test`. On 8 cores `.ci/run` took 16 min 12 s on a clean clone of
+1a39806 with an empty HOME, inside the specification's 30-minute aim, and ended with every
+configuration at SIGNOFF PASS. The loss-of-signal runs in the chain, 4 to 7 minutes a corner,
+are its longest.
 
 ## Ports
 

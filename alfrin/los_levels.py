@@ -169,7 +169,8 @@ def lane_tap(directory, header, netlist):
 
 def search(level, above):
     """One level by bisection, each step printed. A level outside the range is printed and
-    given as the bound beyond which it lies, which fails its row on either side."""
+    given as the bound beyond which it lies, so that a row on the far side of that bound is
+    still judged right."""
     def report(step, trial, result):
         print(f"{level} step {step}: {trial:.4f} uApp, {'above' if result else 'below'}", flush=True)
 

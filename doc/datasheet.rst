@@ -230,7 +230,7 @@ Loss of signal
 Each lane tells its integrator when its light or its data is gone. The detector senses
 modulation, not average light, so steady light with no data reads as no signal. It taps
 cell 2's outputs, where 1.5 µApp of light is a few tens of millivolts, through two PMOS
-followers that add about 2 fF to each tap. The tap carries the untrimmed offsets of cell 3 and
+followers that add about 2 fF to each tap (an AC run of the lane at tt, 200 MHz). The tap carries the untrimmed offsets of cell 3 and
 the buffer, which the DOC loop does not null there, so the detector cuts the DC with an AC
 coupling at about 0.7 MHz. A degenerated gain stage, a second AC coupling and a rectifier
 follow. A replica rectifier reads a threshold chain, a reference current from ``vbp`` through
@@ -291,8 +291,11 @@ at tt take each sample's tap offset and detector together.
 
 The deassert count covers the DOC loop's acquisition. Data that returns from dark finds the
 correction near zero, and the bits are wrong until the loop has moved the slicing level. In
-chain runs from dark the bits were error-free from 0.5 µs after the data's return at tt,
-ss_cold, ff_cold and at ff, 100 °C, 1.71 V, so 10.24 µs leaves the loop twenty times that.
+9 µs transients of the receiver from dark (``signoff sim`` of a deck of dark then data, not
+kept in the project, judged in 128-bit windows every 0.25 µs) the bits were error-free from
+0.5 µs after the data's return at tt, ss_cold, ff_cold and at ff, 100 °C, 1.71 V, so 10.24 µs
+leaves the loop twenty times that. The row ``los_deassert_errors`` judges the bits after LOS
+falls in every run.
 
 The chain's LOS rows run the whole lane with its detector in ngspice and ``los_filter`` in
 Icarus through ``d_cosim``, its clock from a source with 200 ps edges. The filter goes through

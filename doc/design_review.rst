@@ -235,8 +235,9 @@ crossings``.
      - The deassert count is 512 clocks (10.24 us), and the deassert row counts errors in the
        128 bits after LOS falls. The wake-up row judges the bits from 5 us after ``en``.
      - ``los_deassert_errors``: 0 errors at every corner, with LOS falling 10.35 to 10.37 us
-       after the data returns. Chain runs from dark were error-free from 0.5 us after the
-       data's return at tt, ss_cold, ff_cold and at ff, 100 C, 1.71 V. ``wake_up``: 0 errors
+       after the data returns. Transients of the receiver from dark (a deck not kept in the
+       project, the datasheet's Loss of signal) were error-free from 0.5 us after the data's
+       return at tt, ss_cold, ff_cold and at ff, 100 C, 1.71 V. ``wake_up``: 0 errors
        from 5 us after ``en`` at every corner, and the first run of 128 error-free bits starts
        0.63 to 0.88 us after ``en``.
    * - R13

@@ -64,7 +64,7 @@ Block diagram
      - Tops. A lane holds ``bias_lane``, the signal path, the DOC loop and the detector.
        ``receiver`` is ``bias_ref`` with one lane, ``dual_receiver`` ``bias_ref`` with two.
    * - ``los_filter``
-     - Synthesizable SystemVerilog (``rtl/los_filter.sv``), one a lane in the integrator's
+     - Synthesizable SystemVerilog (``rtl/los_filter.sv``), one a lane in the host die's
        logic: synchroniser and debounce counts from ``los_raw`` to ``los``.
 
 Pins
@@ -245,7 +245,8 @@ the tap's gain from the lane's own AC run at the corner and the tap's operating 
 offset, never from a ramp of the light, whose lag would read as hysteresis. The mismatch rows
 at tt take each sample's tap offset and detector together.
 
-``los_filter`` runs in the integrator's logic on a 50 MHz clock, one for each lane.
+``los_filter`` runs in the host die's logic on that die's 50 MHz clock, one for each lane. The
+receiver itself needs no clock.
 
 .. list-table:: ``los_filter`` ports
    :header-rows: 1
@@ -256,7 +257,7 @@ at tt take each sample's tap offset and detector together.
      - Description
    * - ``clk``
      - input
-     - 50 MHz
+     - 50 MHz, from the host die's clock tree
    * - ``rst_n``
      - input
      - Asynchronous reset, low active. Sets ``los``.

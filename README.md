@@ -50,7 +50,7 @@ buffer. A gain stage and a rectifier follow, and a comparator holds the rectifie
 against a replica rectifier on a threshold chain, a current from `vbp` through resistors of the
 cells' kind, so the threshold follows the cells' I*R over the corners. The comparator's own
 output moves the chain's tap, which sets the hysteresis. `los_filter`
-(`rtl/los_filter.sv`) synchronises `los_raw` to the integrator's 50 MHz clock and changes
+(`rtl/los_filter.sv`) synchronises `los_raw` to a 50 MHz clock of the host die and changes
 `los` only after the other level has held for 64 clocks (rising) or 512 clocks (falling). The
 longer count covers the DOC loop's acquisition after the light returns from dark. Reset and
 `en` low give `los` high.
@@ -209,11 +209,12 @@ are its longest.
 `dual_receiver` has the same ports for each lane, with `_a` and `_b` after `iin`, `outp`,
 `outn`, `los_raw` and `en`, and one `vpd`, `iref`, `vdd` and `vss` for both lanes.
 
-`los_filter`, one a lane in the integrator's logic:
+`los_filter`, one a lane, is synthesised into the host die's logic and runs on that die's clock;
+the receiver itself needs none:
 
 | Port | Direction | Description |
 |---|---|---|
-| `clk` | input | 50 MHz |
+| `clk` | input | 50 MHz, from the host die's clock tree |
 | `rst_n` | input | Asynchronous reset, low active; sets `los` |
 | `en` | input | The lane's `en`; low sets `los` at once and holds the filter in its no-signal state |
 | `los_raw` | input | The lane's `los_raw`, through a two-stage synchroniser |

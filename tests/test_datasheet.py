@@ -77,3 +77,46 @@ def test_mode_figures_come_from_their_own_logs(tmp_path):
     (tmp_path / "spec" / "wake_up" / "ss_hot" / "post.log").write_text("errors = 0\n")
     with pytest.raises(datasheet.DatasheetError, match="acquire_us"):
         datasheet.mode_figures(tmp_path, "ss_hot")
+
+
+def level_run(root, name, assert_uapp, deassert_uapp, hysteresis_db):
+    folder = root / "spec" / "los_levels" / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        f"assert step 1: 3.1 uApp, above\nassert_uapp = {assert_uapp}\ndeassert_uapp = {deassert_uapp}\n"
+        f"hysteresis_db = {hysteresis_db}\n")
+
+
+PLACES = (("tt", "tt", None, None), ("fast hot", "ff_cold", 100.0, 1.71))
+
+
+def test_level_spread_from_the_samples_of_each_place(tmp_path):
+    level_run(tmp_path, "tt", 3.0, 6.0, 6.02)
+    for index, (low, high) in enumerate(((2.0, 5.0), (4.0, 7.0), (3.0, 9.0)), start=1):
+        level_run(tmp_path, f"tt_sample_{index}", low, high, 1.0)
+    level_run(tmp_path, "ff_cold_temp_100_vdd_1.71", 4.0, 8.0, 6.02)
+    # a place at another supply must not join the crossing's samples
+    level_run(tmp_path, "ff_cold_temp_100_vdd_1.89_sample_1", 40.0, 80.0, 6.02)
+    levels = datasheet.los_levels(tmp_path, PLACES)
+    nominal, spread = levels["tt"]
+    assert nominal["assert_uapp"] == 3.0
+    assert spread["assert_uapp"] == (pytest.approx(3.0), pytest.approx(1.0), 3)
+    assert spread["deassert_uapp"][0] == pytest.approx(7.0)
+    assert spread["deassert_uapp"][1] == pytest.approx(2.0)
+    assert levels["fast hot"] == ({"assert_uapp": 4.0, "deassert_uapp": 8.0, "hysteresis_db": 6.02}, {})
+    table = "\n".join(datasheet.los_levels_table(levels))
+    # A less three sigma is 0, D plus three sigma 13
+    assert "     - 0\n     - 13.00\n" in table
+
+
+def test_level_table_needs_every_place_and_readable_logs(tmp_path):
+    level_run(tmp_path, "tt", 3.0, 6.0, 6.02)
+    with pytest.raises(datasheet.DatasheetError, match="fast hot"):
+        datasheet.los_levels(tmp_path, PLACES)
+    level_run(tmp_path, "ff_cold_temp_100_vdd_1.71", 4.0, 8.0, 6.02)
+    level_run(tmp_path, "tt_sample_1", 2.0, 5.0, 1.0)
+    with pytest.raises(datasheet.DatasheetError, match="one sample"):
+        datasheet.los_levels(tmp_path, PLACES)
+    (tmp_path / "spec" / "los_levels" / "tt_sample_1" / "command.log").write_text("assert_uapp = x\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.los_levels(tmp_path, PLACES)

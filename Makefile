@@ -5,12 +5,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block \
            powerdown powerdown_light wake_up lane_isolation two_lane_data model \
-           los_levels los_powerdown los_assert_dark los_assert_steady los_deassert logic logic_flow
+           los_levels los_powerdown los_events logic logic_flow
 JOBS ?= 4
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
             build/stimulus/prbs7_400_long.sp build/stimulus/prbs7_400_wake.sp \
             build/stimulus/two_lane_victim.sp build/stimulus/two_lane_aggressor.sp \
-            build/stimulus/los_return.sp build/stimulus/los_dark.sp build/stimulus/los_steady.sp
+            build/stimulus/los_events_data.sp build/stimulus/los_events_return.sp
 LAYOUT := build/layout/doc_loop.gds
 RTL_VVP := build/rtl/los_filter.vvp
 
@@ -48,16 +48,14 @@ build/stimulus/two_lane_aggressor.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12360 \
 	  --bits 136 --low 0 --high 40e-6
 
-# Loss of signal: the data returns from dark at 2 us and runs for 15 us; or the data runs from the
-# operating point and stops at 13.002 us, into dark or into steady light at its average
-build/stimulus/los_return.sp: alfrin/prbs.py
-	$(PYTHON) -m alfrin.prbs $@ --name light_los_return --rate 400e6 --start 2e-6 --bits 6000 --before 0
+# Loss of signal, the three events of one run: the data runs from the operating point and goes
+# dark at 13.002 us; the second source returns it at 20 us and stops it on 10 uA of steady light at
+# 33 us. The two sources add, each at zero while the other carries the light.
+build/stimulus/los_events_data.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_los_data --rate 400e6 --start 2e-9 --bits 5200 --after 0
 
-build/stimulus/los_dark.sp: alfrin/prbs.py
-	$(PYTHON) -m alfrin.prbs $@ --name light_los_dark --rate 400e6 --start 2e-9 --bits 5200 --after 0
-
-build/stimulus/los_steady.sp: alfrin/prbs.py
-	$(PYTHON) -m alfrin.prbs $@ --name light_los_steady --rate 400e6 --start 2e-9 --bits 5200 --after 10e-6
+build/stimulus/los_events_return.sp: alfrin/prbs.py
+	$(PYTHON) -m alfrin.prbs $@ --name light_los_return --rate 400e6 --start 20e-6 --bits 5200 --before 0 --after 10e-6
 
 # LAYOUT
 layout: $(LAYOUT)

@@ -92,11 +92,11 @@ LOS_FIGURES = (
     ("los_levels", "command.log", "assert_uapp", "assert level A (µApp)", "≥ 1.5"),
     ("los_levels", "command.log", "deassert_uapp", "deassert level D (µApp)", "≤ 10"),
     ("los_levels", "command.log", "hysteresis_db", "hysteresis 20 log10(D/A) (dB)", "≥ 1.5"),
-    ("los_assert_dark", "post.log", "rise_us", "light going dark to LOS rising (µs)", "≤ 40"),
-    ("los_assert_steady", "post.log", "rise_us", "data stopping on steady light to LOS rising (µs)", "≤ 40"),
-    ("los_deassert", "post.log", "fall_us", "data returning from dark to LOS falling (µs)", "≤ 40"),
-    ("los_deassert", "post.log", "errors", "bit errors in the 128 bits after LOS falls", "0"),
-    ("los_deassert", "post.log", "height_mv", "eye height over those bits (mV)", "printed"),
+    ("los_events", "post.log", "dark_rise_us", "light going dark to LOS rising (µs)", "≤ 40"),
+    ("los_events", "post.log", "steady_rise_us", "data stopping on steady light to LOS rising (µs)", "≤ 40"),
+    ("los_events", "post.log", "return_fall_us", "data returning from dark to LOS falling (µs)", "≤ 40"),
+    ("los_events", "post.log", "return_errors", "bit errors in the 128 bits after LOS falls", "0"),
+    ("los_events", "post.log", "return_height_mv", "eye height over those bits (mV)", "printed"),
 )
 
 # Operating point that the ac bench prints at 10 uA of light: name, heading

@@ -242,11 +242,16 @@ def first_clean_run(decided, sent, run):
     return None
 
 
+def first_bit_from(bit_period, start, t_from):
+    """Index of the first bit sent at or after t_from, bit k being sent from start + k bit periods."""
+    # the rounding guard keeps an exact boundary
+    return math.ceil((t_from - start) / bit_period - 1e-6)
+
+
 def bits_sent_from(time, value, bit_period, start, t_from, count=128, order=7):
     """The eye of the count bits of a PRBS that starts at start, from the first bit sent at or
     after t_from, and the index of that bit."""
-    # bit k is sent from start + k bit periods; the rounding guard keeps an exact boundary
-    window = math.ceil((t_from - start) / bit_period - 1e-6)
+    window = first_bit_from(bit_period, start, t_from)
     if window < 0:
         raise MeasureError("the measured bits start before the data")
     bits = prbs(order, window + count)
@@ -265,7 +270,7 @@ def wake_up(time, value, bit_period, start, t_en, after, count=128, order=7):
     if after < 0 or t_en < start:
         raise MeasureError("en must rise after the data starts, and the window after en")
     figures, window = bits_sent_from(time, value, bit_period, start, t_en + after, count, order)
-    awake = math.ceil((t_en - start) / bit_period - 1e-6)
+    awake = first_bit_from(bit_period, start, t_en)
     bits = prbs(order, window + count)
     delay = figures["latency_ui"] * bit_period
     decided = bit_samples(time, value, start + delay, awake, window + count - awake, bit_period,
@@ -290,23 +295,60 @@ def logic_edges(time, level, threshold):
     return edges
 
 
-def los_change(time, level, t_event, direction, threshold=0.9):
-    """The LOS output's response to an event at t_event that must move it once in direction.
+def los_change(time, level, t_event, direction, t_end=None, threshold=0.9):
+    """The LOS output's response to an event at t_event that must move it once in direction
+    before t_end, the end of the run unless given.
 
     Returns the time from the event to the first edge in direction and the count of edges
-    after the event. LOS must sit at the other level at the event, or there is nothing to judge.
+    after the event up to t_end. LOS must sit at the other level at the event, or there is
+    nothing to judge.
     """
-    if not time[0] <= t_event < time[-1]:
+    t_end = time[-1] if t_end is None else t_end
+    if not time[0] <= t_event < t_end <= time[-1]:
         raise MeasureError("the event lies outside the run")
     before = float(np.interp(t_event, time, level)) > threshold
     if before == (direction > 0):
         raise MeasureError(f"LOS is already {'high' if before else 'low'} at the event")
-    edges = [edge for edge in logic_edges(time, level, threshold) if edge[0] > t_event]
+    edges = [edge for edge in logic_edges(time, level, threshold) if t_event < edge[0] <= t_end]
     wanted = [moment for moment, sense in edges if sense == direction]
     if not wanted:
-        raise MeasureError(f"LOS did not {'rise' if direction > 0 else 'fall'} by the end of the run, "
-                           f"{(time[-1] - t_event) * 1e6:.3g} us after the event")
+        raise MeasureError(f"LOS did not {'rise' if direction > 0 else 'fall'} within the "
+                           f"{(t_end - t_event) * 1e6:.3g} us after the event")
     return wanted[0] - t_event, len(edges)
+
+
+def event_windows(events, t_last):
+    """(name, time, direction, end) of each event, whose window ends at the next event or,
+    for the last one, at t_last."""
+    names = [name for name, _, _ in events]
+    if not events:
+        raise MeasureError("no event")
+    if len(set(names)) != len(names):
+        raise MeasureError("two events share a name")
+    moments = [moment for _, moment, _ in events]
+    if any(later <= earlier for earlier, later in zip(moments, moments[1:])):
+        raise MeasureError("events must be given in time order")
+    ends = moments[1:] + [t_last]
+    return [(name, moment, direction, end) for (name, moment, direction), end in zip(events, ends)]
+
+
+def los_event(time, value, level, t_event, direction, t_end, bit_period, count=128, order=7):
+    """Figures of one event judged over its window up to t_end.
+
+    An event where LOS must fall is the data's return, a PRBS from an all-ones register whose
+    first bit is sent at t_event; the count bits sent from LOS falling are judged too, and
+    must all be sent before t_end.
+    """
+    delay, edges = los_change(time, level, t_event, direction, t_end)
+    figures = {"rise_us" if direction > 0 else "fall_us": delay * 1e6, "edges": edges}
+    if direction < 0:
+        last_sent = t_event + (first_bit_from(bit_period, t_event, t_event + delay) + count) * bit_period
+        if last_sent > t_end:
+            raise MeasureError(f"the {count} bits from LOS falling end {(last_sent - t_end) * 1e6:.3g} us "
+                               "after the window")
+        eye_figures, window = bits_sent_from(time, value, bit_period, t_event, t_event + delay, count, order)
+        figures.update(errors=eye_figures["errors"], height=eye_figures["height"], first_bit=window)
+    return figures
 
 
 # NODES
@@ -390,6 +432,17 @@ def powerdown_margins(vectors, kinds, prefix, ports, inputs, supply="vdd", below
 
 
 # BENCH ENTRY
+def parse_event(name, moment, edge):
+    """An event as the command line gives it: its name, time in seconds and rise or fall."""
+    try:
+        moment = float(moment)
+    except ValueError:
+        raise MeasureError(f"{name}: unreadable time {moment!r}") from None
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"{name}: the edge must be rise or fall, not {edge!r}")
+    return name, moment, 1 if edge == "rise" else -1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a waveform a bench wrote")
     parser.add_argument("kind", choices=("eye", "step", "recovery", "wake", "nodes", "los"))
@@ -406,8 +459,8 @@ def main(argv=None):
     parser.add_argument("--prefix", default="")
     parser.add_argument("--t-en", type=float, help="wake: when en rises")
     parser.add_argument("--after", type=float, default=5e-6, help="wake: start of the measured bits after en")
-    parser.add_argument("--event", type=float, help="los: when the light changes")
-    parser.add_argument("--edge", choices=("rise", "fall"), help="los: the way LOS must move")
+    parser.add_argument("--event", nargs=3, action="append", default=[], metavar=("NAME", "TIME", "EDGE"),
+                        help="los: an event, when the light changes and the way LOS must move (rise or fall)")
     parser.add_argument("--lane", help="nodes: instance path of the lane, as xrx.xlane.")
     parser.add_argument("--ports", nargs="*", default=[], help="nodes: the lane's port nets as the parent names them")
     parser.add_argument("--inputs", nargs="*", default=[], help="nodes: nets that must stay at or below --below")
@@ -429,19 +482,28 @@ def main(argv=None):
             print(f"{args.prefix}{name} = {to_resolution(volts * 1e3, args.resolution_mv):.6g}")
         return 0
     if args.kind == "los":
-        if args.event is None or args.edge is None:
-            raise MeasureError("--event and --edge are needed")
+        events = [parse_event(*event) for event in args.event]
         time, value, level = read_columns(wave, 2)
-        direction = 1 if args.edge == "rise" else -1
-        delay, edges = los_change(time, level, args.event, direction)
-        print(f"{args.prefix}{args.edge}_us = {delay * 1e6:.4g}")
-        print(f"{args.prefix}edges = {edges}")
-        if direction < 0:
-            figures, window = bits_sent_from(time, value, 1 / args.rate, args.start, args.event + delay,
-                                             args.bits, args.order)
-            print(f"measured bits {window} to {window + args.bits - 1} of the data")
-            print(f"{args.prefix}errors = {figures['errors']}")
-            print(f"{args.prefix}height_mv = {figures['height'] * args.scale:.4g}")
+        failed = []
+        for name, moment, direction, end in event_windows(events, time[-1]):
+            try:
+                figures = los_event(time, value, level, moment, direction, end, 1 / args.rate, args.bits, args.order)
+            except MeasureError as error:
+                print(f"measure: {name}: {error}", file=sys.stderr)
+                failed.append(name)
+                continue
+            label = f"{args.prefix}{name}_"
+            print(f"{name}: window {moment * 1e6:.4g} to {end * 1e6:.4g} us")
+            for key in ("rise_us", "fall_us"):
+                if key in figures:
+                    print(f"{label}{key} = {figures[key]:.4g}")
+            print(f"{label}edges = {figures['edges']}")
+            if "errors" in figures:
+                print(f"{name}: measured bits {figures['first_bit']} to {figures['first_bit'] + args.bits - 1} of the data")
+                print(f"{label}errors = {figures['errors']}")
+                print(f"{label}height_mv = {figures['height'] * args.scale:.4g}")
+        if failed:
+            raise MeasureError(f"no figures for {', '.join(failed)}")
         return 0
     time, value = read_waveform(wave)
     if args.kind == "wake":

@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -382,7 +384,7 @@ def test_missing_vectors_fail(tmp_path):
 
 
 # LOSS OF SIGNAL
-from alfrin.measure import logic_edges, los_change, read_columns  # noqa: E402
+from alfrin.measure import event_windows, logic_edges, los_change, los_event, read_columns  # noqa: E402
 
 
 def los_level(time, edges, start_high=True, high=1.8):
@@ -446,21 +448,134 @@ def test_read_columns_needs_every_column(tmp_path):
         read_columns(tmp_path / "missing.txt", 2)
 
 
-def test_los_deassert_prints_time_edges_and_errors(tmp_path, capsys):
-    # data from START, LOS falls at bit 150; the 128 bits from bit 151 are judged
-    time, value = received(320)
-    t_fall = START + 150.3 * UI
-    level = los_level(time, [t_fall])
+# three events as the chain bench holds them: dark, the data's return, steady light
+DARK, RETURN, STEADY = 1e-6, 2e-6, 2e-6 + 400 * UI
+EVENTS = ["--event", "dark", str(DARK), "rise", "--event", "return", str(RETURN), "fall",
+          "--event", "steady", str(STEADY), "rise"]
+
+
+def event_wave(tmp_path, edges, value=None, end=STEADY + 1e-6):
+    """A wave file of the chain bench: data from RETURN after dark, and LOS toggling at edges."""
+    step = UI / 20
+    time = np.arange(0, end, step)
+    if value is None:
+        points = np.array(nrz_points(prbs(7, 400), UI, -0.3, 0.3, 0.1 * UI, RETURN + 0.7 * UI, before=-0.3))
+        value = np.interp(time, points[:, 0], points[:, 1])
     wave = tmp_path / "wave.txt"
-    np.savetxt(wave, np.column_stack([time, value, level]))
-    arguments = ["los", str(wave), "--start", str(START), "--event", str(START), "--edge", "fall"]
-    main(arguments)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["fall_us"]) == pytest.approx(150.3 * UI * 1e6, rel=1e-3)
-    assert printed["edges"] == "1"
-    assert printed["errors"] == "0"
-    # an inverted output after LOS falls: the best latency still leaves about half the bits wrong
-    np.savetxt(wave, np.column_stack([time, np.where(time > t_fall, -value, value), level]))
-    main(arguments)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert int(printed["errors"]) > 30
+    np.savetxt(wave, np.column_stack([time, value(time) if callable(value) else value, los_level(time, edges)]))
+    return wave
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_los_events_each_judged_on_its_own_event(tmp_path, capsys):
+    # LOS falls in the first data, and then once after each event
+    t_fall = RETURN + 150.3 * UI
+    wave = event_wave(tmp_path, [0.5e-6, DARK + 0.35e-6, t_fall, STEADY + 0.6e-6])
+    main(["los", str(wave), *EVENTS])
+    printed = printed_figures(capsys)
+    assert float(printed["dark_rise_us"]) == pytest.approx(0.35, rel=1e-3)
+    assert float(printed["return_fall_us"]) == pytest.approx(150.3 * UI * 1e6, rel=1e-3)
+    assert float(printed["steady_rise_us"]) == pytest.approx(0.6, rel=1e-3)
+    assert [printed[f"{name}_edges"] for name in ("dark", "return", "steady")] == ["1", "1", "1"]
+    assert printed["return_errors"] == "0"
+    assert float(printed["return_height_mv"]) == pytest.approx(600, abs=10)
+    assert "dark_errors" not in printed and "steady_errors" not in printed
+
+
+def test_los_event_edges_count_in_their_own_window():
+    time = np.linspace(0, STEADY + 1e-6, 400001)
+    windows = event_windows([("dark", DARK, 1), ("return", RETURN, -1), ("steady", STEADY, 1)], time[-1])
+    assert [end for _, _, _, end in windows] == [RETURN, STEADY, time[-1]]
+    t_fall = RETURN + 0.4e-6
+
+    def judged(edges):
+        level = los_level(time, edges)
+        return [los_change(time, level, moment, direction, end) for _, moment, direction, end in windows]
+
+    # a fall and rise of LOS just after the data stops belong to the steady window, not the return's;
+    # the first rise is the one timed, in either order of the chatter's lengths
+    for chatter in ([0.2e-6, 0.25e-6, 0.3e-6, 0.4e-6], [0.2e-6, 0.3e-6, 0.35e-6, 0.4e-6]):
+        (_, dark_edges), (_, return_edges), (rise, steady_edges) = judged(
+            [0.5e-6, DARK + 0.35e-6, t_fall] + [STEADY + moment for moment in chatter])
+        assert (dark_edges, return_edges, steady_edges) == (1, 1, 4)
+        assert rise == pytest.approx(0.2e-6, abs=1e-11)
+    # a fall and rise late in the dark window are not timed against the data's return
+    (_, dark_edges), (fall, return_edges), _ = judged(
+        [0.5e-6, DARK + 0.35e-6, DARK + 0.5e-6, RETURN - 0.1e-6, t_fall, STEADY + 0.6e-6])
+    assert (dark_edges, return_edges) == (3, 1)
+    assert fall == pytest.approx(0.4e-6, abs=1e-11)
+
+
+def test_los_event_that_moves_the_wrong_way_or_late_fails(tmp_path, capsys):
+    t_fall = RETURN + 150.3 * UI
+    # LOS never rises after the light goes dark: no zero is printed for it, and the others still are
+    wave = event_wave(tmp_path, [0.5e-6, STEADY + 0.6e-6])
+    with pytest.raises(MeasureError, match="no figures for dark"):
+        main(["los", str(wave), "--event", "dark", str(DARK), "rise", "--event", "steady", str(STEADY), "rise"])
+    printed = printed_figures(capsys)
+    assert "dark_rise_us" not in printed and "dark_edges" not in printed
+    assert float(printed["steady_rise_us"]) == pytest.approx(0.6, rel=1e-3)
+    # the edges swapped: LOS falls where it must rise
+    wave = event_wave(tmp_path, [DARK + 0.35e-6, t_fall, STEADY + 0.6e-6])
+    with pytest.raises(MeasureError, match="dark, return, steady"):
+        main(["los", str(wave), *EVENTS])
+    # LOS rises only after the next event: the late edge is not taken for the earlier one
+    wave = event_wave(tmp_path, [0.5e-6, RETURN + 0.1e-6, t_fall, STEADY + 0.6e-6])
+    with pytest.raises(MeasureError, match="no figures for dark"):
+        main(["los", str(wave), *EVENTS])
+    assert "within the 1 us after" in capsys.readouterr().err
+
+
+def test_los_event_bits_must_end_before_the_next_event(tmp_path):
+    # LOS falls so late that the 128 bits after it run into the steady light
+    wave = event_wave(tmp_path, [0.5e-6, DARK + 0.35e-6, STEADY - 100 * UI, STEADY + 0.6e-6])
+    with pytest.raises(MeasureError, match="no figures for return"):
+        main(["los", str(wave), *EVENTS])
+    time = np.linspace(0, STEADY + 1e-6, 400001)
+    level = los_level(time, [0.5e-6, DARK + 0.35e-6, STEADY - 100 * UI])
+    with pytest.raises(MeasureError, match="end 0.07 us after the window"):
+        los_event(time, np.zeros_like(time), level, RETURN, -1, STEADY, UI)
+
+
+def test_los_return_with_an_inverted_output_counts_errors(tmp_path, capsys):
+    t_fall = RETURN + 150.3 * UI
+    points = np.array(nrz_points(prbs(7, 400), UI, -0.3, 0.3, 0.1 * UI, RETURN + 0.7 * UI, before=-0.3))
+    inverted = lambda time: np.where(time > t_fall, -1, 1) * np.interp(time, points[:, 0], points[:, 1])
+    wave = event_wave(tmp_path, [0.5e-6, DARK + 0.35e-6, t_fall, STEADY + 0.6e-6], value=inverted)
+    main(["los", str(wave), *EVENTS])
+    assert int(printed_figures(capsys)["return_errors"]) > 30
+
+
+def test_los_events_need_a_readable_list_and_wave(tmp_path):
+    wave = event_wave(tmp_path, [0.5e-6, DARK + 0.35e-6, RETURN + 150.3 * UI, STEADY + 0.6e-6])
+    with pytest.raises(MeasureError, match="no event"):
+        main(["los", str(wave)])
+    with pytest.raises(MeasureError, match="time order"):
+        main(["los", str(wave), "--event", "return", str(RETURN), "fall", "--event", "dark", str(DARK), "rise"])
+    with pytest.raises(MeasureError, match="share a name"):
+        main(["los", str(wave), "--event", "dark", str(DARK), "rise", "--event", "dark", str(RETURN), "fall"])
+    with pytest.raises(MeasureError, match="unreadable time"):
+        main(["los", str(wave), "--event", "dark", "13us", "rise"])
+    with pytest.raises(MeasureError, match="rise or fall"):
+        main(["los", str(wave), "--event", "dark", str(DARK), "up"])
+    with pytest.raises(SystemExit):
+        main(["los", str(wave), "--event", "dark", str(DARK)])
+    with pytest.raises(MeasureError, match="no figures for late"):
+        main(["los", str(wave), "--event", "late", "1e-3", "rise"])
+    with pytest.raises(MeasureError, match="no waveform"):
+        main(["los", str(tmp_path / "missing.txt"), *EVENTS])
+    wave.write_text(wave.read_text().replace("e", "x", 7))
+    with pytest.raises(MeasureError, match="unreadable"):
+        main(["los", str(wave), *EVENTS])
+
+
+def test_los_failure_exits_non_zero(tmp_path):
+    wave = event_wave(tmp_path, [0.5e-6, RETURN + 150.3 * UI])
+    result = subprocess.run([sys.executable, "-m", "alfrin.measure", "los", str(wave), *EVENTS],
+                            capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert result.returncode != 0
+    assert "dark_rise_us" not in result.stdout
+    assert "no figures for dark" in result.stderr

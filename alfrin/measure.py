@@ -320,9 +320,9 @@ def los_change(time, level, t_event, direction, t_end=None, threshold=0.9):
 def event_windows(events, t_last):
     """(name, time, direction, end) of each event, whose window ends at the next event or,
     for the last one, at t_last."""
-    names = [name for name, _, _ in events]
     if not events:
         raise MeasureError("no event")
+    names = [name for name, _, _ in events]
     if len(set(names)) != len(names):
         raise MeasureError("two events share a name")
     moments = [moment for _, moment, _ in events]
@@ -333,14 +333,15 @@ def event_windows(events, t_last):
 
 
 def los_event(time, value, level, t_event, direction, t_end, bit_period, count=128, order=7):
-    """Figures of one event judged over its window up to t_end.
+    """Figures of one event judged over its window up to t_end: the delay to LOS moving, in
+    seconds, and the edges in the window.
 
     An event where LOS must fall is the data's return, a PRBS from an all-ones register whose
-    first bit is sent at t_event; the count bits sent from LOS falling are judged too, and
+    first bit is sent at t_event. The count bits sent from LOS falling are judged too, and
     must all be sent before t_end.
     """
     delay, edges = los_change(time, level, t_event, direction, t_end)
-    figures = {"rise_us" if direction > 0 else "fall_us": delay * 1e6, "edges": edges}
+    figures = {"delay": delay, "edges": edges}
     if direction < 0:
         last_sent = t_event + (first_bit_from(bit_period, t_event, t_event + delay) + count) * bit_period
         if last_sent > t_end:
@@ -494,9 +495,7 @@ def main(argv=None):
                 continue
             label = f"{args.prefix}{name}_"
             print(f"{name}: window {moment * 1e6:.4g} to {end * 1e6:.4g} us")
-            for key in ("rise_us", "fall_us"):
-                if key in figures:
-                    print(f"{label}{key} = {figures[key]:.4g}")
+            print(f"{label}{'rise' if direction > 0 else 'fall'}_us = {figures['delay'] * 1e6:.4g}")
             print(f"{label}edges = {figures['edges']}")
             if "errors" in figures:
                 print(f"{name}: measured bits {figures['first_bit']} to {figures['first_bit'] + args.bits - 1} of the data")

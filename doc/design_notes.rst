@@ -754,3 +754,102 @@ Model bench lost a tap
 The same run failed ``model_low_cutoff`` at every corner because ``benches/front_end.sp`` still
 probed cell 2's outputs inside ``signal_path``, where they had become ports of the cell. The
 deck now reads them on the bench's own nets.
+
+LOS events: three events in one run
+-----------------------------------
+
+The ``los_events`` bench runs the lane with its detector and ``los_filter`` (in Icarus through
+``d_cosim``) through the three events of the chain in one transient a corner. Each row is
+judged on its own event, over a window that ends at the next event, and the last at the end of
+the run. The light comes from two PRBS sources in parallel, each at zero while the other
+carries the light.
+
+==========  ==============================  ===============================================
+Time        Light                           Event
+==========  ==============================  ===============================================
+0           10 uA, the operating point      none, ``los`` high from reset
+2 ns        PRBS7 at 400 Mb/s, 0 to 20 uA   none, ``los`` falls 10.36 us later
+13.002 us   dark                            ``dark``, ``los`` must rise once before 30 us
+30 us       PRBS7 again, 0 to 20 uA         ``return``, ``los`` must fall once before 43 us
+43 us       10 uA steady                    ``steady``, ``los`` must rise once before 50 us
+50 us       end of the run
+==========  ==============================  ===============================================
+
+The returning data starts its PRBS7 from an all-ones register at 30 us, and the 128 bits sent
+from ``los`` falling are compared with it. The figures below come from ``signoff sim
+signoff/alfrin.toml los_events --corner C`` at tt, ss_hot, ss_cold and ff_cold. Neither the
+crossings nor a mismatch run were simulated. Each window is as long as follows:
+
+- The first data lasts 13 us. ``los`` falls after 512 clocks of 50 MHz (10.24 us), the
+  synchroniser and the detector, 10.36 us after the data starts at every corner, which leaves
+  2.6 us for a slower detector.
+- The dark lasts 17 us. ``los`` rises 1.72 to 2.72 us after the light goes dark, but the return
+  must find the DOC loop settled in the dark (see the next note).
+- The returning data lasts 13 us. ``los`` falls 10.35 to 10.37 us after the return, and the
+  128 bits after it take 0.32 us, which leaves 2.3 us.
+- The steady light lasts 7 us. ``los`` rises 1.565 to 1.605 us after the data stops, and the
+  DOC loop does not move because the average light is unchanged.
+
+An edge after the end of its window counts in the next one, whose row allows one edge, so
+chatter late in the dark still fails a row. Only edges after the end of the run go unseen. The
+run ends 7 us after the data stops, where the earlier bench ran on for 40 us. A ``los`` that
+has not moved by the end of its window fails the bench, because the measurement then exits
+with an error and prints no figure for that event. A time row is therefore judged against its
+window where that is shorter than its limit.
+
+The filter moves ``los`` only on a clock edge, and a shift of ``los_raw`` by a few nanoseconds
+can move a figure by the 20 ns clock period. ``steady`` reads 1.605 us at ss_cold here and
+1.585 us in the run with 7 us of dark.
+
+The run keeps 1 ns steps where there is no data. Data costs about 7100 time points a
+microsecond and dark or steady light about 2300, mostly at the clock's edges. At tt the single
+run takes 711 s of CPU against 1337 s for the three earlier benches:
+
+=====================  =======  =======  ========  =======
+Bench                  Corner   Points   Wall (s)  CPU (s)
+=====================  =======  =======  ========  =======
+``los_events``         tt       241133   759       711
+``los_events``         ss_hot   242250   1182
+``los_events``         ss_cold  259039   1281
+``los_events``         ff_cold  230339   878
+``los_assert_dark``    tt       184369   544       498
+``los_assert_steady``  tt       184285   510       507
+``los_deassert``       tt       110908   333       332
+=====================  =======  =======  ========  =======
+
+Every run shared the machine with another of these and with other simulations, so the wall
+times spread, and CPU time was taken at tt only. The first run at ss_hot stopped at the
+bench's 15 minutes for that reason, and the bench now allows 30 minutes. The single run is
+longer than any of the three it replaces, about 12 minutes of CPU at tt against 8.5 for the
+longest of them, so it sets the chain's share of CI's wall time when cores are free.
+
+LOS events: data back to an unsettled DOC loop
+----------------------------------------------
+
+The first single run of the three LOS events returned the data 7 us after the light went dark.
+At ss_cold the output still sat at -589 mV when the data came back, on the limiter's rail, so
+the DOC loop still held most of the 10 uA that it had carried with data. The return then did
+not start from dark as the deassert rows mean it. After the light goes dark the output stays on
+the rail for about 2 us at tt and 6 us at ss_cold, then decays with a time constant of 2.7 us
+at tt and 1.6 us at ss_cold, and it is within 10 mV of zero 14 to 16 us after the change
+(``signoff sim signoff/alfrin.toml los_assert_dark`` at tt and ss_cold, the earlier bench with
+40 us of dark).
+
+The eye over the 128 bits after LOS falls shows the difference. The earlier ``los_deassert``
+bench started from a dark operating point:
+
+==========  ==================  ============  =============
+Corner      Dark operating      7 us of dark  17 us of dark
+            point (mV)          (mV)          (mV)
+==========  ==================  ============  =============
+tt          1112                1140          1113
+ss_hot      1275                1342          1279
+ss_cold     1270                1287          1270
+ff_cold     911                 931           912
+==========  ==================  ============  =============
+
+The dark now lasts 17 us. When the data returns the output is within 24 mV of zero at every
+corner (7 mV at tt, 24 mV at ss_hot, 2 mV at ss_cold, 6 mV at ff_cold), and the eye is within
+4 mV of the runs from the dark operating point. Each column comes from ``signoff sim
+signoff/alfrin.toml BENCH --corner C`` at the four corners, with ``los_deassert`` for the first
+and ``los_events`` before and after the change for the others.

@@ -48,9 +48,9 @@ build/stimulus/two_lane_aggressor.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_aggressor --rate 400e6 --start 3.25e-9 --order 15 --seed 12360 \
 	  --bits 136 --low 0 --high 40e-6
 
-# Loss of signal, the three events of one run: the data runs from the operating point and goes
-# dark at 13.002 us; the second source returns it at 30 us and stops it on 10 uA of steady light at
-# 43 us. The two sources add, each at zero while the other carries the light.
+# Loss of signal, the three events of one run. The data runs from the operating point and goes
+# dark at 13.002 us. The second source returns it at 30 us and stops it on 10 uA of steady light
+# at 43 us. The two sources add, each at zero while the other carries the light.
 build/stimulus/los_events_data.sp: alfrin/prbs.py
 	$(PYTHON) -m alfrin.prbs $@ --name light_los_data --rate 400e6 --start 2e-9 --bits 5200 --after 0
 

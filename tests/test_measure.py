@@ -454,10 +454,9 @@ EVENTS = ["--event", "dark", str(DARK), "rise", "--event", "return", str(RETURN)
           "--event", "steady", str(STEADY), "rise"]
 
 
-def event_wave(tmp_path, edges, value=None, end=STEADY + 1e-6):
+def event_wave(tmp_path, edges, value=None):
     """A wave file of the chain bench: data from RETURN after dark, and LOS toggling at edges."""
-    step = UI / 20
-    time = np.arange(0, end, step)
+    time = np.arange(0, STEADY + 1e-6, UI / 20)
     if value is None:
         points = np.array(nrz_points(prbs(7, 400), UI, -0.3, 0.3, 0.1 * UI, RETURN + 0.7 * UI, before=-0.3))
         value = np.interp(time, points[:, 0], points[:, 1])

@@ -12,8 +12,8 @@ from alfrin.prbs import prbs
 RATE = 400e6
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
-STEP_TIME = 250e-9
-END_TIME = 700e-9
+STEP_TIME = 800e-9
+END_TIME = 2.2e-6
 
 # SEARCH
 # Light amplitudes in uApp at 10 uA of average light. Each run starts from signal present at

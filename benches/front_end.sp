@@ -17,7 +17,7 @@ Rpd pd iin 50
 .include cells/lane.spice
 Xref iref vbn 0 bias_ref
 Xbias vbn vdd vbp vcas sleep clamp vdd 0 bias_lane
-Xpath iin vpd outp outn c1p c1n c2p c2n vbp vcas sleep clamp vdd 0 signal_path
+Xpath iin vpd outp outn c1p c1n c2p c2n tia_sig tia_dum vbp vcas sleep clamp vdd 0 signal_path
 Xdoc sense_p sense_n corr_p corr_n vbp vdd 0 doc_loop
 Vcorr_p corr_p c1p 0
 Vcorr_n corr_n c1n 0
@@ -46,7 +46,7 @@ let sense_mv = (v(sense_p) - v(sense_n)) * 1e3
 let output_mv = (v(outp) - v(outn)) * 1e3
 let sense_cm = (v(outp) + v(outn)) / 2
 let corr_level = (v(c1p) + v(c1n)) / 2
-let tia_offset_mv = (v(xpath.tia_dum) - v(xpath.tia_sig)) * 1e3
+let tia_offset_mv = (v(tia_dum) - v(tia_sig)) * 1e3
 echo "icorr_op_ua = $&icorr_ua"
 echo "doc_sense_mv = $&sense_mv"
 echo "output_offset_mv = $&output_mv"
@@ -57,7 +57,7 @@ echo "tia_offset_mv = $&tia_offset_mv"
 * STAGE RESPONSES
 * TIA pair to its output difference, then each stage's output difference over its input's
 ac dec 40 1meg 3g
-let d0 = v(xpath.tia_dum) - v(xpath.tia_sig)
+let d0 = v(tia_dum) - v(tia_sig)
 let d1 = v(c1p) - v(c1n)
 let d2 = v(c2p) - v(c2n)
 let d3 = v(xpath.c3p) - v(xpath.c3n)

@@ -28,8 +28,8 @@ foreach light 0 10u 20u
   end
   * TIA CASCODES
   let margin = vector(2)
-  let margin[0] = v(xrx.xlane.xpath.tia_sig) - v(xrx.xlane.xpath.xtia_sig.mid) - @m.xrx.xlane.xpath.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let margin[1] = v(xrx.xlane.xpath.tia_dum) - v(xrx.xlane.xpath.xtia_dum.mid) - @m.xrx.xlane.xpath.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[0] = v(xrx.xlane.tia_sig) - v(xrx.xlane.xpath.xtia_sig.mid) - @m.xrx.xlane.xpath.xtia_sig.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let margin[1] = v(xrx.xlane.tia_dum) - v(xrx.xlane.xpath.xtia_dum.mid) - @m.xrx.xlane.xpath.xtia_dum.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let low = vecmin(margin)
   if low < $cascode_worst
     set cascode_worst = "$&low"

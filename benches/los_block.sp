@@ -1,24 +1,29 @@
 * Alfrin loss-of-signal detector alone, driven through the tap's source impedance
 * los_stimulus.sp, written into the run folder for each run, holds the sources sp and sn:
-* the tap's DC levels with the differential PRBS7 on them, the level stepping at 250 ns.
+* the tap's DC levels with the differential PRBS7 on them, the level stepping at 800 ns.
 .include los_stimulus.sp
 Vdd vdd 0 {vdd}
 Vdet vdd_det 0 {vdd}
 
 * TAP SOURCE
-* cell 2's load with cell 3's input and the wiring on the tap
-XRSP sp tapp 0 sky130_fd_pr__res_high_po_1p41 l=8.33
-XRSN sn tapn 0 sky130_fd_pr__res_high_po_1p41 l=8.33
-Ctapp tapp 0 100f
-Ctapn tapn 0 100f
+* The TIA's closed-loop output resistance at 10 MHz. The capacitor is not the node's own: it
+* gives the steps the TIA pair's bandwidth, about 800 MHz, which sets how square the data
+* reaches the rectifiers.
+Rsp sp tapp 150
+Rsn sn tapn 150
+Ctapp tapp 0 1.3p
+Ctapn tapn 0 1.3p
 
 * LANE BIAS
-* the lane's PMOS reference at its 20 uA
+* the reference diode of bias_ref and the lane's PMOS reference, each at its 20 uA
+XMNREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Ivbn vdd vbn 20u
+Cvbn vbn 0 1.9p
 XMREF vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Iref vbp 0 20u
 Cvbp vbp 0 1.8p
 
-Xdet tapp tapn vbp vdd_det los_raw vdd_det 0 los_detector
+Xdet tapp tapn vbn vbp vdd_det los_raw vdd_det 0 los_detector
 Clos los_raw 0 5f
 
 .control
@@ -28,9 +33,9 @@ let detector_ua = -i(Vdet) * 1e6
 let sense_mv = (v(xdet.ssig) - v(xdet.srep)) * 1e3
 echo "detector_ua = $&detector_ua"
 echo "sense_mv = $&sense_mv"
-tran 400p 700n
-meas tran los_before avg v(los_raw) from=230n to=250n
-meas tran los_after avg v(los_raw) from=680n to=700n
+tran 400p 2.2u
+meas tran los_before avg v(los_raw) from=780n to=800n
+meas tran los_after avg v(los_raw) from=2.18u to=2.2u
 echo "los_before = $&los_before"
 echo "los_after = $&los_after"
 .endc

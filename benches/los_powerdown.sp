@@ -3,16 +3,19 @@ Vdd vdd 0 {vdd}
 Vdet vdd_det 0 {vdd}
 
 * TAP SOURCE
-* the tap at its typical level through cell 2's load, as a lane that is still running holds it
-Vtap tap 0 0.51
-XRSP tap tapp 0 sky130_fd_pr__res_high_po_1p41 l=8.33
-XRSN tap tapn 0 sky130_fd_pr__res_high_po_1p41 l=8.33
+* the TIA outputs at their running level through their output resistance, the worst case
+* for the followers' leakage
+Vtap tap 0 0.52
+Rsp tap tapp 150
+Rsn tap tapn 150
 
 * POWER-DOWN
-* the lane bias pulls vbp to vdd, and en is low
+* The lane bias pulls vbp to vdd and en is low. bias_ref keeps vbn up for the other lane.
+XMNREF vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Ivbn vdd vbn 20u
 Vvbp vbp vdd_det 0
 Ven en 0 0
-Xdet tapp tapn vbp en los_raw vdd_det 0 los_detector
+Xdet tapp tapn vbn vbp en los_raw vdd_det 0 los_detector
 Clos los_raw 0 5f
 
 .control

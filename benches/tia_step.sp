@@ -8,6 +8,6 @@ Ilight vpd pd PWL(0 10u 1n 10u 1.0625n 12u)
 set num_threads=1
 set wr_singlescale
 tran 2p 6n 0 2p
-wrdata wave.txt v(xrx.xlane.xpath.tia_sig)
+wrdata wave.txt v(xrx.xlane.tia_sig)
 .endc
 .end

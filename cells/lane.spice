@@ -1,25 +1,25 @@
 .subckt lane iin vpd outp outn los_raw vbn en vdd vss
 Xbias vbn en vbp vcas sleep clamp vdd vss bias_lane
-Xpath iin vpd outp outn c1p c1n c2p c2n vbp vcas sleep clamp vdd vss signal_path
+Xpath iin vpd outp outn c1p c1n c2p c2n tia_sig tia_dum vbp vcas sleep clamp vdd vss signal_path
 
 * DC-OFFSET CANCELLATION
 Xdoc outp outn c1p c1n vbp vdd vss doc_loop
 
 * LOSS OF SIGNAL
-Xlos c2p c2n vbp en los_raw vdd vss los_detector
+Xlos tia_sig tia_dum vbn vbp en los_raw vdd vss los_detector
 
 * WIRE ESTIMATES
 Cw_vbn vbn vss 10f
 Cw_en en vss 5f
-Cw_c2p c2p vss 3f ; tap branch to the detector
-Cw_c2n c2n vss 3f
+Cw_tia_sig tia_sig vss 3f ; tap branch to the detector
+Cw_tia_dum tia_dum vss 3f
 Cw_los_raw los_raw vss 5f
 Cw_sleep sleep vss 20f
 Cw_clamp clamp vss 10f
 .ends lane
 
 * Everything but the lane bias and the DOC loop, so that a bench can open the loop at its sense inputs.
-.subckt signal_path iin vpd outp outn c1p c1n c2p c2n vbp vcas sleep clamp vdd vss
+.subckt signal_path iin vpd outp outn c1p c1n c2p c2n tia_sig tia_dum vbp vcas sleep clamp vdd vss
 
 * SUPPLY
 Xrail vdd sleep vdd_tia vss rail_filter

@@ -33,7 +33,7 @@ let detector_ua = -i(Vdet) * 1e6
 let sense_mv = (v(xdet.ssig) - v(xdet.srep)) * 1e3
 echo "detector_ua = $&detector_ua"
 echo "sense_mv = $&sense_mv"
-tran 400p 2.2u
+tran 400p 2.2u 0 2n
 meas tran los_before avg v(los_raw) from=780n to=800n
 meas tran los_after avg v(los_raw) from=2.18u to=2.2u
 echo "los_before = $&los_before"

@@ -28,5 +28,10 @@ meas tran dummy_max max v(xrx.xlane.xpath.in_dum) from=1.277u to=6.597u
 meas tran vpd_level find v(vpd) at=1u
 let input_mv = (max(iin_max, dummy_max) - vpd_level) * 1e3
 echo "input_mv = $&input_mv"
+
+* DETECTOR START-UP
+* The detector's gain stages run from a self-biased reference that en releases. los_raw low
+* over the measured bits shows it started and sees the data.
+meas tran los_raw_v avg v(los_raw) from=6.3u to=6.6u
 .endc
 .end

@@ -853,3 +853,48 @@ corner (7 mV at tt, 24 mV at ss_hot, 2 mV at ss_cold, 6 mV at ff_cold), and the 
 4 mV of the runs from the dark operating point. Each column comes from ``signoff sim
 signoff/alfrin.toml BENCH --corner C`` at the four corners, with ``los_deassert`` for the first
 and ``los_events`` before and after the change for the others.
+
+LOS detector: a threshold that carries the path's gain
+------------------------------------------------------
+
+The first detector tapped cell 2 and set its threshold with a current from ``vbp`` through
+resistors of the cells' kind. Referred to the photodiode it moved with the tap's gain, 9.9 dB
+over the specified ranges, and its rectifiers worked close to square law, so millivolts of
+offset were a large part of the rectified difference. In 12 mismatch samples at ff, 100 C,
+1.71 V with low passives D reached 11.3 uApp (mean plus three sigma 12.4 uApp), and at ss, 0 C,
+1.89 V with high passives A fell to 1.15 uApp (mean less three sigma 0.89 uApp).
+
+The detector now taps the TIA pair's outputs, where the gain from the photodiode is R_F's, and
+every other gain ahead of the comparator is a ratio of resistors:
+
+- Two PMOS followers (about 2 fF on each TIA output) and an AC coupling at about 0.7 MHz remove
+  the pair's standing difference, the average light times R_F.
+- Two degenerated NMOS stages with resistor loads to ``vdd`` give the gain. Their currents
+  come from a beta multiplier, V_T ln 8 / R_B, so gm R_S and gm R_L hold over process and
+  temperature and each gain is close to R_L / R_S. A small start-up branch, held off while
+  ``en`` is low, keeps the multiplier off its zero-current state.
+- A second AC coupling puts both rectifiers on one bias. Each rectifier is a pair of NMOS
+  followers on a common source, so the signal rectifier follows the higher of its gates, and
+  at the threshold the swing at its gates is large enough for it to follow the peak rather
+  than work in square law.
+- The threshold is a copy of the shared reference current, mirrored from ``vbn``, through a
+  chain of ``res_high_po`` resistors. Referred to the photodiode it is the reference current
+  times a resistor ratio, and the comparator's output moves the replica rectifier between
+  the chain's taps for the hysteresis.
+- Two-section RC filters average both rectified levels before the comparator, whose pair is
+  a long, wide low-threshold PMOS pair for its offset.
+
+The block runs of the level bench now hold 2.2 us, with the level stepping at 0.8 us, so that
+the filters settle on both sides of the step. Their largest time step is 2 ns: at tt and
+ff_cold the levels moved by one bisection step or less against the 400 ps step, and a run
+takes about two thirds of the time.
+
+``en`` low parks the multiplier and the threshold copy, holds the comparator's output node,
+and forces ``los_raw`` high. The detector leaks 0.72 nA at tt and 221 nA at ff, 100 C, 1.89 V
+in power-down (``signoff sim signoff/alfrin.toml los_powerdown``). The wake-up run now also
+prints ``los_raw`` over its measured bits, which shows the multiplier started after ``en``
+rose (row ``los_detector_start_up``).
+
+The detector draws about 93 uA at tt. Its bias rises with temperature and with low resistors,
+to 101 uA at ff_cold and 118 uA at ff, 100 C, 1.71 V, over the plan's 100 uA. The power rows
+are judged at tt and hold, and the excess stays in ``signoff/pending``.

@@ -26,7 +26,7 @@ Block diagram
                                    │ correction                      sense │
                              doc_loop: R_int ── DAMC ── gm_c ◄─────────────┘
 
-    cell 2 outputs ──[los_detector]── los_raw ──[los_filter, logic]── los
+    TIA outputs ──[los_detector]── los_raw ──[los_filter, logic]── los
 
     vdd ───[switch, rail_filter]─── vdd_tia, both TIAs
     en ────[bias_lane]───── vbp for every tail, vcas for the TIA cascodes
@@ -57,9 +57,10 @@ Block diagram
      - The lane's mirror from ``vbn`` into its PMOS diode for ``vbp``, the ``vcas`` replica, and
        the power-down switches with their gates.
    * - ``los_detector``
-     - Loss-of-signal detector on cell 2's outputs: PMOS followers, AC coupling, a gain stage,
-       a second AC coupling, a rectifier against a replica rectifier on a threshold chain,
-       and a comparator whose output switches the chain for hysteresis.
+     - Loss-of-signal detector on the TIA outputs: PMOS followers, AC coupling, two gain
+       stages biased from a beta multiplier, a second AC coupling, a peak rectifier against a
+       replica rectifier on a threshold chain fed from ``vbn``, and a comparator whose output
+       switches the chain for hysteresis.
    * - ``lane``, ``receiver``, ``dual_receiver``
      - Tops. A lane holds ``bias_lane``, the signal path, the DOC loop and the detector.
        ``receiver`` is ``bias_ref`` with one lane, ``dual_receiver`` ``bias_ref`` with two.
@@ -200,6 +201,76 @@ The behavioural model (its equations are in the model note) takes its parameters
 benches at each corner and runs beside the transistor chain's own ``ac`` bench. It agrees with
 the chain on the low cutoff within 1 % at every corner, against 15 % allowed.
 
+The generated tables below still come from the run named in their header, made with the first
+detector on cell 2's outputs, and were not generated again for the detector on the TIA
+outputs. The loss-of-signal levels and times of the present detector are in the table that
+follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
+
+.. list-table:: Loss-of-signal levels and times, detector on the TIA outputs
+   :header-rows: 1
+   :widths: 30 10 10 10 12 12 12
+
+   * - Place
+     - A (µApp)
+     - D (µApp)
+     - 20 log10(D/A) (dB)
+     - A, mean − 3σ
+     - D, mean + 3σ
+     - hysteresis, mean − 3σ
+   * - tt
+     - 3.37
+     - 5.59
+     - 4.38
+     - 2.74
+     - 6.49
+     - 3.58
+   * - ss_hot
+     - 3.19
+     - 5.51
+     - 4.76
+     - 
+     - 
+     - 
+   * - ss_cold
+     - 3.84
+     - 5.83
+     - 3.63
+     - 
+     - 
+     - 
+   * - ff_cold
+     - 3.47
+     - 5.51
+     - 4.01
+     - 
+     - 
+     - 
+   * - ff, 100 °C, 1.71 V, low passives
+     - 3.19
+     - 5.35
+     - 4.51
+     - 2.12
+     - 6.33
+     - 2.37
+   * - ss, 0 °C, 1.89 V, high passives
+     - 3.52
+     - 5.59
+     - 4.01
+     - 2.88
+     - 6.52
+     - 3.54
+
+.. list-table:: Loss-of-signal times from the single chain run
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+@RST_EVENTS@
+
 .. include:: datasheet_results.rst
 
 Modes
@@ -227,23 +298,31 @@ the 128 bits sent from 5 µs after ``en`` are received without error at every co
 Loss of signal
 --------------
 
-Each lane tells its integrator when its light or its data is gone. The detector senses
-modulation, not average light, so steady light with no data reads as no signal. It taps
-cell 2's outputs, where 1.5 µApp of light is a few tens of millivolts, through two PMOS
-followers that add about 2 fF to each tap (an AC run of the lane at tt, 200 MHz). The tap carries the untrimmed offsets of cell 3 and
-the buffer, which the DOC loop does not null there, so the detector cuts the DC with an AC
-coupling at about 0.7 MHz. A degenerated gain stage, a second AC coupling and a rectifier
-follow. A replica rectifier reads a threshold chain, a reference current from ``vbp`` through
-resistors of the cells' kind, so the threshold follows the cells' I·R over the corners. The
-comparator's output selects the chain's outer taps while it reads no signal and its inner taps
-after, which sets the hysteresis. ``los_raw`` is high for no signal.
+Each lane tells the host when its light or its data is gone. The detector senses modulation,
+not average light, so steady light with no data reads as no signal. It taps the two TIA
+outputs, where the gain from the photodiode is R_F's, through two PMOS followers of about
+2 fF each. An AC coupling at about 0.7 MHz removes the pair's standing difference, which is
+the average light times R_F, together with the TIA pair's offset.
+
+Two degenerated NMOS stages with resistor loads follow. Their tail currents come from a beta
+multiplier inside the detector, V_T ln 8 / R_B, so gm times each resistor holds over process
+and temperature and each stage's gain is close to a ratio of resistors. A second AC coupling
+puts both rectifiers on one bias. The signal rectifier, two NMOS followers on a common source,
+follows the peak of the amplified data. A replica rectifier reads a threshold chain, a copy of
+the shared reference current (mirrored from ``vbn``) through ``res_high_po`` resistors. Referred
+to the photodiode the threshold is the reference current times ratios of resistors, so the
+levels hold over the corners and crossings where the gain of the limiter cells moves by more
+than 15 dB. The comparator's output selects the chain's outer taps while it reads no signal
+and its inner taps after, which sets the hysteresis. ``los_raw`` is high for no signal.
 
 The assert level A is the largest light amplitude at which ``los_raw`` rises from signal
 present, and the deassert level D the smallest at which it falls from dark, both on 10 µA of
 average light with PRBS7 at 400 Mb/s. They come from static runs of the detector, bisected, with
 the tap's gain from the lane's own AC run at the corner and the tap's operating point with its
 offset, never from a ramp of the light, whose lag would read as hysteresis. The mismatch rows
-at tt take each sample's tap offset and detector together.
+take each sample's tap offset and detector together, at tt and at the two crossings where
+each level is nearest its limit: ff, 100 °C, 1.71 V with low passives for D, and ss, 0 °C,
+1.89 V with high passives for A. Each holds 30 samples with fixed seeds.
 
 ``los_filter`` runs in the host die's logic on that die's 50 MHz clock, one for each lane. The
 receiver itself needs no clock.
@@ -299,7 +378,11 @@ leaves the loop twenty times that. The row ``los_deassert_errors`` judges the bi
 falls in every run.
 
 The chain's LOS rows run the whole lane with its detector in ngspice and ``los_filter`` in
-Icarus through ``d_cosim``, its clock from a source with 200 ps edges. The filter goes through
+Icarus through ``d_cosim``, its clock from a source with 200 ps edges. One 50 µs run at each
+corner holds the three events: data from the operating point until ``los`` has fallen, dark
+from 13 µs, data back from 30 µs until ``los`` has fallen and 128 bits after, and the data
+stopping on 10 µA of steady light at 43 µs. Each row is judged on its own event, with its
+edges counted up to the next event. The filter goes through
 the kit's stock OpenROAD flow on sky130hd at 50 MHz with a 5 % derate, timed at ss, 100 °C,
 1.60 V and ff, −40 °C, 1.95 V. The table "Loss of signal" under Results gives the levels and
 times at each corner, and the README gives the flow's slack and area.

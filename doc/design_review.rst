@@ -7,7 +7,9 @@ C1 to C10 come from the crossings of the specification's ranges, from drawing th
 from the behavioural model. R11 to R15 come from the review of the second lane, the
 power-down mode and the loss-of-signal detector before they were built, C11 from the two-lane
 runs, R16 and R17 from the review of the built two lanes, and C12 from the detector's level
-bench at a crossing. The figures of R11, R12 and R14 to R17 and of C12 come from ``signoff run
+bench at a crossing. R23 and R24 come from the review of the built detector, and their
+figures from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21 (``signoff run
+signoff/alfrin.toml``, 30 mismatch samples with fixed seeds at each sampled place). The figures of R11, R12 and R14 to R17 and of C12 come from ``signoff run
 signoff/alfrin.toml`` by ``make signoff`` in the working tree of commit a29b981 on 2026-12-21,
 and the others from the same run on a clean clone of commit a26262c earlier that day. Both
 ended SIGNOFF PASS.
@@ -300,3 +302,28 @@ crossings``.
      - More gain ahead of the rectifier, larger rectifier tails and comparator pair, and a
        smaller hysteresis step, which let both levels move down inside the window.
      - ``los_deassert_level_fast_hot`` at that crossing in the whole run.
+   * - R23
+     - The three LOS chain runs held 123 us of lane with data a corner, 4 to 7 minutes each,
+       and ``signoff`` started them after the short benches, so they set CI's wall time.
+     - moderate
+     - One 50 us run a corner (``los_events``) holds the three events: data until ``los``
+       falls, 17 us of dark, data back until ``los`` falls and 128 bits after, then steady
+       light. Each row is judged on its own event, its edges counted up to the next event.
+     - ``los_assert_dark``, ``los_assert_steady``, ``los_deassert_time`` and their edge and
+       error rows at every corner: DARK_FIGURES. At tt the run takes 711 s of CPU against
+       1337 s for the three earlier runs (``signoff sim`` of each at tt).
+   * - R24
+     - The threshold followed the cells' I*R, but the tap's gain from the photodiode moved by
+       9.9 dB over the ranges, and the detector's offsets added to it. At ff, 100 C, 1.71 V,
+       low passives, D reached 11.3 uApp in 12 samples (mean plus 3 sigma 12.4 uApp), and at
+       ss, 0 C, 1.89 V, high passives, A fell to 1.15 uApp (mean less 3 sigma 0.89 uApp).
+     - serious
+     - The detector taps the TIA outputs, where the gain is R_F's. Its two gain stages are
+       biased from a beta multiplier, so each gain is a ratio of resistors, and its threshold
+       is a copy of the shared reference current through resistors of R_F's kind. The
+       rectifiers see a swing large enough to follow the peak.
+     - ``los_deassert_level_mismatch_fast_hot``: D 6.33 uApp (mean plus 3 sigma) at ff, 100 C,
+       1.71 V, low passives. ``los_assert_level_mismatch_high_supply``: A 2.88 uApp (mean less
+       3 sigma) at ss, 0 C, 1.89 V, high passives. ``los_hysteresis_mismatch``: 3.58 dB (mean
+       less 3 sigma) at tt. On nominal devices A lies within 3.19 to 3.84 uApp and D within
+       5.35 to 5.83 uApp over the four corners and both crossings.

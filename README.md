@@ -26,7 +26,7 @@ Application".
                                 │ correction                      sense │
                           doc_loop: R_int ── DAMC ── gm_c ◄─────────────┘
  vdd ──[switch, rail_filter]── vdd_tia, both TIAs
- cell 2 outputs ──[los_detector]── los_raw ──► los_filter (logic, clk) ──► los
+ TIA outputs ──[los_detector]── los_raw ──► los_filter (logic, clk) ──► los
 ```
 
 `receiver` is `bias_ref` with one lane. The two TIAs form a pseudo-differential pair: the
@@ -44,12 +44,15 @@ reverse-biased. The clamp is released only once `vcas` is up again, because a TI
 cascode is still off lets its input follow the recovering rail. The other lane keeps running.
 
 The loss-of-signal detector senses modulation, not average light, so steady light with no
-data reads as no signal. It taps cell 2's outputs through two small followers and cuts their
-DC with an AC coupling, because the tap carries the untrimmed offsets of cell 3 and the
-buffer. A gain stage and a rectifier follow, and a comparator holds the rectified level
-against a replica rectifier on a threshold chain, a current from `vbp` through resistors of the
-cells' kind, so the threshold follows the cells' I*R over the corners. The comparator's own
-output moves the chain's tap, which sets the hysteresis. `los_filter`
+data reads as no signal. It taps the two TIA outputs, where the gain from the photodiode is
+R_F's, through two small followers, and an AC coupling removes their standing difference (the
+average light times R_F). Two degenerated gain stages follow, biased from a beta multiplier so
+that each gain is a ratio of resistors, and a second AC coupling feeds a peak rectifier. A
+comparator holds the rectified level against a replica rectifier on a threshold chain, a copy
+of the shared reference current through resistors of R_F's kind. Referred to the photodiode
+the threshold is then the reference current times resistor ratios, and it holds within
+about 3 dB over the specified ranges where the first detector's moved by about 10 dB. The
+comparator's own output moves the chain's tap, which sets the hysteresis. `los_filter`
 (`rtl/los_filter.sv`) synchronises `los_raw` to a 50 MHz clock of the host die and changes
 `los` only after the other level has held for 64 clocks (rising) or 512 clocks (falling). The
 longer count covers the DOC loop's acquisition after the light returns from dark. Reset and
@@ -113,25 +116,48 @@ error-free bits starts 0.69, 0.73, 0.88 and 0.63 us later (tt, ss_hot, ss_cold, 
 against an aim of 20 us. The victim's eye beside the switching aggressor is 632, 748, 1111 and
 382 mV.
 
-The loss of signal is held by rows of the project's own, met in the same run. A and D are in
-uApp of light on 10 uA of average light, with PRBS7 at 400 Mb/s:
+The loss of signal is held by rows of the project's own. Their figures come from `.ci/run` on a
+clean clone of commit 357aab8 on 2026-12-21 (`signoff run signoff/alfrin.toml`), the first run
+with the detector on the TIA outputs. A and D are in uApp of light on 10 uA of average light,
+with PRBS7 at 400 Mb/s, and each mismatch row holds 30 samples with fixed seeds:
 
 | Row | Limit | Worst | Where | Simulated with |
 |---|---|---|---|---|
-| `los_assert_level`: A, from static runs of the detector | >= 1.5 uApp | 1.74 uApp | ss_cold | detector, tap gain of the `receiver` chain |
-| `los_assert_level_high_supply`: A at ss, 0 C, 1.89 V | >= 1.5 uApp | 1.55 uApp | that crossing | the same |
-| `los_deassert_level`: D, the same runs | <= 10 uApp | 4.91 uApp | ss_hot | the same |
-| `los_deassert_level_fast_hot`: D at ff, 100 C, 1.71 V, low passives | <= 10 uApp | 9.52 uApp | that crossing | the same |
-| `los_hysteresis`: 20 log10(D/A) | >= 1.5 dB | 2.63 dB | ff_cold | the same |
-| `los_assert_level_mismatch`: A, mean less 3 sigma, 30 samples | >= 1.5 uApp | 1.67 uApp | tt | the same, mismatch |
-| `los_deassert_level_mismatch`: D, mean plus 3 sigma, 30 samples | <= 10 uApp | 4.77 uApp | tt | the same, mismatch |
+| `los_assert_level`: A, from static runs of the detector | >= 1.5 uApp | 3.19 uApp | ss_hot | detector, tap gain of the `receiver` chain |
+| `los_assert_level_high_supply`: A at ss, 0 C, 1.89 V, high passives | >= 1.5 uApp | 3.52 uApp | that crossing | the same |
+| `los_deassert_level`: D, the same runs | <= 10 uApp | 5.83 uApp | ss_cold | the same |
+| `los_deassert_level_fast_hot`: D at ff, 100 C, 1.71 V, low passives | <= 10 uApp | 5.35 uApp | that crossing | the same |
+| `los_hysteresis`: 20 log10(D/A) | >= 1.5 dB | 3.63 dB | ss_cold | the same |
+| `los_assert_level_mismatch`: A, mean less 3 sigma | >= 1.5 uApp | 2.74 uApp | tt | the same, mismatch |
+| `los_deassert_level_mismatch`: D, mean plus 3 sigma | <= 10 uApp | 6.49 uApp | tt | the same, mismatch |
+| `los_hysteresis_mismatch`: 20 log10(D/A), mean less 3 sigma | >= 1.5 dB | 3.58 dB | tt | the same, mismatch |
+| `los_deassert_level_mismatch_fast_hot`: D, mean plus 3 sigma | <= 10 uApp | 6.33 uApp | ff, 100 C, 1.71 V, low passives | the same, mismatch |
+| `los_assert_level_mismatch_high_supply`: A, mean less 3 sigma | >= 1.5 uApp | 2.88 uApp | ss, 0 C, 1.89 V, high passives | the same, mismatch |
 | `los_steady_light_mismatch`: samples where LOS does not rise on steady light | 0 | 0 of 30 | tt | the same, mismatch |
-| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | 2.72 us | ss_cold | `receiver` and `los_filter`, extracted DOC loop |
-| `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | 1.58 us | tt | the same |
-| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | 10.37 us | ss_hot | the same |
+| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | @DARK@ | `receiver` and `los_filter` in one run, extracted DOC loop |
+| `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | @STEADY@ | the same |
+| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | @RETURN@ | the same |
 | `los_deassert_errors`: errors in the 128 bits after `los` falls | 0 | 0 | every corner | the same |
+| `los_detector_start_up`: `los_raw` over the measured bits after `en` rises | <= 0.9 V | @START@ | `receiver`, wake-up run |
 
-A detector draws 73 to 76 uA (the level bench at the four corners). The logic's rows run once:
+The threshold follows the path's gain: over the four corners and both crossings A lies within
+3.19 to 3.84 uApp and D within 5.35 to 5.83 uApp, where the first detector's levels moved with a
+tap gain that spread by 9.9 dB. At each place:
+
+| Place | A (uApp) | D (uApp) | Hysteresis (dB) | A, mean less 3 sigma | D, mean plus 3 sigma | Hysteresis, mean less 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | 3.37 | 5.59 | 4.38 | 2.74 | 6.49 | 3.58 |
+| ss_hot | 3.19 | 5.51 | 4.76 |  |  |  |
+| ss_cold | 3.84 | 5.83 | 3.63 |  |  |  |
+| ff_cold | 3.47 | 5.51 | 4.01 |  |  |  |
+| ff, 100 C, 1.71 V, low passives | 3.19 | 5.35 | 4.51 | 2.12 | 6.33 | 2.37 |
+| ss, 0 C, 1.89 V, high passives | 3.52 | 5.59 | 4.01 | 2.88 | 6.52 | 3.54 |
+
+The three chain events run in one 50 us transient a corner (`los_events`): data from the
+operating point until `los` falls, dark from 13 us, data back from 30 us, and steady light
+from 43 us. A detector draws 81 to 118 uA (the level bench), more than the plan's 100 uA when
+hot, which `signoff/pending` lists; `power` and `two_lane_power` are judged at tt and hold.
+The logic's rows run once:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -187,10 +213,12 @@ and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 
 at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
 `doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
 schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
-the tests use and calls `make test`. On 8 cores `.ci/run` took 16 min 12 s on a clean clone of
-1a39806 with an empty HOME, inside the specification's 30-minute aim, and ended with every
-configuration at SIGNOFF PASS. The loss-of-signal runs in the chain, 4 to 7 minutes a corner,
-are its longest.
+the tests use and calls `make test`. On 8 cores `.ci/run` took @CI_TIME@ on a clean clone of
+357aab8 with an empty HOME, and ended with every configuration at @CI_VERDICT@. For its first
+26 minutes that run shared the machine with about five other ngspice runs, so it overstates the
+time on an idle machine. The single loss-of-signal run of the chain, about 12 minutes of CPU a
+corner, and the level bench's 96 runs (30 mismatch samples at each of three places) are its
+longest parts.
 
 ## Ports
 

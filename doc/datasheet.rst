@@ -269,7 +269,31 @@ follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
      - ss_hot
      - ss_cold
      - ff_cold
-@RST_EVENTS@
+   * - light going dark to los rising (µs)
+     - 2.663
+     - 2.963
+     - 2.683
+     - 2.443
+   * - data stopping on steady light to los rising (µs)
+     - 2.145
+     - 2.185
+     - 1.985
+     - 2.105
+   * - data returning from dark to los falling (µs)
+     - 10.45
+     - 10.45
+     - 10.49
+     - 10.41
+   * - bit errors in the 128 bits after los falls
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye height over those bits (mV)
+     - 1111
+     - 1277
+     - 1270
+     - 909.5
 
 .. include:: datasheet_results.rst
 

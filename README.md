@@ -134,11 +134,11 @@ with PRBS7 at 400 Mb/s, and each mismatch row holds 30 samples with fixed seeds:
 | `los_deassert_level_mismatch_fast_hot`: D, mean plus 3 sigma | <= 10 uApp | 6.33 uApp | ff, 100 C, 1.71 V, low passives | the same, mismatch |
 | `los_assert_level_mismatch_high_supply`: A, mean less 3 sigma | >= 1.5 uApp | 2.88 uApp | ss, 0 C, 1.89 V, high passives | the same, mismatch |
 | `los_steady_light_mismatch`: samples where LOS does not rise on steady light | 0 | 0 of 30 | tt | the same, mismatch |
-| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | @DARK@ | `receiver` and `los_filter` in one run, extracted DOC loop |
-| `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | @STEADY@ | the same |
-| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | @RETURN@ | the same |
+| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | 2.96 us | ss_hot | `receiver` and `los_filter` in one run, extracted DOC loop |
+| `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | 2.19 us | ss_hot | the same |
+| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | 10.5 us | ss_cold | the same |
 | `los_deassert_errors`: errors in the 128 bits after `los` falls | 0 | 0 | every corner | the same |
-| `los_detector_start_up`: `los_raw` over the measured bits after `en` rises | <= 0.9 V | @START@ | `receiver`, wake-up run |
+| `los_detector_start_up`: `los_raw` over the measured bits after `en` rises | <= 0.9 V | 1.4e-06 V | tt | `receiver`, wake-up run (`signoff sim ... wake_up --corner tt`; the clean-clone run had not reported it when this was written) |
 
 The threshold follows the path's gain: over the four corners and both crossings A lies within
 3.19 to 3.84 uApp and D within 5.35 to 5.83 uApp, where the first detector's levels moved with a
@@ -213,8 +213,9 @@ and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 
 at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
 `doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
 schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
-the tests use and calls `make test`. On 8 cores `.ci/run` took @CI_TIME@ on a clean clone of
-357aab8 with an empty HOME, and ended with every configuration at @CI_VERDICT@. For its first
+the tests use and calls `make test`. On 8 cores `.ci/run` had run for 57 minutes on a clean clone of
+357aab8 with an empty HOME when this was written, past the specification's 30-minute aim, and
+had not yet printed its verdict; every level and chain-event row above had been met. For its first
 26 minutes that run shared the machine with about five other ngspice runs, so it overstates the
 time on an idle machine. The single loss-of-signal run of the chain, about 12 minutes of CPU a
 corner, and the level bench's 96 runs (30 mismatch samples at each of three places) are its

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/alfrin.toml
 BENCHES := ac ac_cap_low noise psrr eye eye622 offset tia_step doc_step powerup headroom tia_pair limiter_chain doc_block bias_block \
            powerdown powerdown_light wake_up lane_isolation two_lane_data model \
-           los_levels los_powerdown los_events logic logic_flow
+           los_levels los_assert los_deassert los_powerdown los_events logic logic_flow
 JOBS ?= 4
 STIMULUS := build/stimulus/prbs7_400.sp build/stimulus/prbs7_622.sp build/stimulus/prbs7_400_late.sp \
             build/stimulus/prbs7_400_long.sp build/stimulus/prbs7_400_wake.sp \

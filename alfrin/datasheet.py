@@ -111,6 +111,8 @@ LOS_PLACES = (
     ("ss, 0 °C, 1.89 V, high R and C", "ss_cold", None, 1.89),
 )
 LOS_LEVELS = ("assert_uapp", "deassert_uapp", "hysteresis_db")
+# The full level bench, then the benches that search one level alone at some sampled places
+LEVEL_BENCHES = (("los_levels", LOS_LEVELS), ("los_assert", ("assert_uapp",)), ("los_deassert", ("deassert_uapp",)))
 
 # Operating point that the ac bench prints at 10 uA of light: name, heading
 BIAS_FIGURES = (
@@ -192,30 +194,34 @@ def run_folder(name):
     return found["corner"], number(found["temp"]), number(found["vdd"]), None if sample is None else int(sample)
 
 
-def los_levels(run, places=LOS_PLACES):
-    """A, D and hysteresis of the level bench at each place: the nominal run's figures, and the
-    mean and sigma of the samples where the place has any."""
-    folder = Path(run) / "spec" / "los_levels"
+def los_levels(run, places=LOS_PLACES, benches=LEVEL_BENCHES):
+    """A, D and hysteresis of the level benches at each place: the nominal run's figures from
+    the full bench, and the mean and sigma of each level over the samples where the place has
+    any, from whichever bench searched that level there."""
     found = {}
     for heading, corner, temp, vdd in places:
-        nominal, samples = None, []
-        for path in sorted(folder.glob(f"{corner}*")):
-            parts = run_folder(path.name)
-            if parts is None or parts[:3] != (corner, temp, vdd):
-                continue
-            figures = log_figures(path / "command.log", list(LOS_LEVELS))
-            if parts[3] is None:
-                nominal = figures
-            else:
-                samples.append(figures)
+        nominal, samples = None, {}
+        for bench, names in benches:
+            folder = Path(run) / "spec" / bench
+            for path in sorted(folder.glob(f"{corner}*")):
+                parts = run_folder(path.name)
+                if parts is None or parts[:3] != (corner, temp, vdd):
+                    continue
+                figures = log_figures(path / "command.log", list(names))
+                if parts[3] is None:
+                    if names == LOS_LEVELS:
+                        nominal = figures
+                else:
+                    samples.setdefault(parts[3], {}).update(figures)
         if nominal is None:
-            raise DatasheetError(f"{folder}: no level run at {heading}")
-        if len(samples) == 1:
-            raise DatasheetError(f"{folder}: one sample at {heading}, too few for a sigma")
+            raise DatasheetError(f"{Path(run) / 'spec' / benches[0][0]}: no level run at {heading}")
         spread = {}
-        for name in LOS_LEVELS if samples else ():
-            values = [sample[name] for sample in samples]
-            spread[name] = (statistics.fmean(values), statistics.stdev(values), len(values))
+        for name in LOS_LEVELS:
+            values = [sample[name] for sample in samples.values() if name in sample]
+            if len(values) == 1:
+                raise DatasheetError(f"one sample of {name} at {heading}, too few for a sigma")
+            if values:
+                spread[name] = (statistics.fmean(values), statistics.stdev(values), len(values))
         found[heading] = (nominal, spread)
     return found
 
@@ -226,13 +232,10 @@ def los_levels_table(levels):
     rows = []
     for heading, (nominal, spread) in levels.items():
         cells = [number(nominal[name]) for name in LOS_LEVELS]
-        if spread:
-            low = lambda name: spread[name][0] - 3 * spread[name][1]
-            high = lambda name: spread[name][0] + 3 * spread[name][1]
-            cells += [number(low("assert_uapp")), number(high("deassert_uapp")), number(low("hysteresis_db")),
-                      str(spread["assert_uapp"][2])]
-        else:
-            cells += ["", "", "", ""]
+        bounds = (("assert_uapp", -3), ("deassert_uapp", 3), ("hysteresis_db", -3))
+        cells += [number(spread[name][0] + sign * spread[name][1]) if name in spread else ""
+                  for name, sign in bounds]
+        cells.append(str(max(count for _, _, count in spread.values())) if spread else "")
         rows.append([heading, *cells])
     return list_table("Loss-of-signal levels from the level bench, nominal devices and under mismatch",
                       header, rows, [24, 9, 9, 11, 11, 11, 11, 8])

@@ -1,5 +1,6 @@
 """Assert and deassert levels of the loss-of-signal detector, by bisection of static block runs."""
 
+import argparse
 import math
 import os
 import sys
@@ -182,7 +183,11 @@ def search(level, above):
     return math.sqrt(low * high)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", choices=("assert", "deassert"),
+                        help="search this level alone, with no steady-light run, where a place's rows read one level")
+    args = parser.parse_args(argv)
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -199,28 +204,30 @@ def main():
           f"({gain_ohm * 1e-6 * 1e3:.2f} mVpp a uApp)")
     block = Block(directory, header, netlist, tap["tapp_v"], tap["tapn_v"], gain_ohm, supply)
 
-    # STEADY LIGHT
-    # Signal present, then the tap's DC levels alone, with this sample's offset on them.
-    before, after = block.run(PRESENT_UAPP, 0.0)
-    if before:
-        raise LevelError("los_raw is not low before the steady-light step")
-    steady_stuck = 0 if after else 1
+    figures = {}
+    if args.only is None:
+        # STEADY LIGHT
+        # Signal present, then the tap's DC levels alone, with this sample's offset on them.
+        before, after = block.run(PRESENT_UAPP, 0.0)
+        if before:
+            raise LevelError("los_raw is not low before the steady-light step")
+        figures["steady_stuck"] = 0 if after else 1
 
     # ASSERT AND DEASSERT
-    assert_uapp = search("assert", block.keeps_signal)
-    deassert_uapp = search("deassert", block.finds_signal)
+    if args.only in (None, "assert"):
+        figures["assert_uapp"] = search("assert", block.keeps_signal)
+    if args.only in (None, "deassert"):
+        figures["deassert_uapp"] = search("deassert", block.finds_signal)
+    if args.only is None:
+        figures["hysteresis_db"] = hysteresis_db(figures["assert_uapp"], figures["deassert_uapp"])
 
-    figures = {
-        "assert_uapp": assert_uapp,
-        "deassert_uapp": deassert_uapp,
-        "hysteresis_db": hysteresis_db(assert_uapp, deassert_uapp),
+    figures.update({
         "tap_gain_dbohm": tap["tap_gain_dbohm"],
         "tap_offset_mv": (tap["tapp_v"] - tap["tapn_v"]) * 1e3,
-        "steady_stuck": steady_stuck,
         "detector_ua": read_figures(directory / "los_block.log", ["detector_ua"])["detector_ua"],
         "sense_mv": block.sense_mv,
         "block_runs": block.runs,
-    }
+    })
     for name, value in figures.items():
         if not math.isfinite(value):
             raise LevelError(f"{name} is not finite")

@@ -16,7 +16,10 @@ Ven_b drive_b 0 PWL(0 1.8 42n 1.8 42.25n 0 102n 0 102.25n 1.8)
 set num_threads=1
 set wr_singlescale
 save outp outn outp_b outn_b iin_b xrx.xlane_b.xpath.in_dum vpd vdd iref i(Vmeter) xrx.xlane_b.xdoc.drainp xrx.xlane_b.xdoc.drainn
-tran 10p 336n 0 10p
+* A largest step of 25 ps, a tenth of a bit: at tt it gives the same eye, errors, power and
+* input figures as 10 ps, and the supply's droop and rise within 0.1 mV, in 127 s of CPU in
+* place of 586 s.
+tran 10p 336n 0 25p
 let diff = v(outp) - v(outn)
 wrdata wave.txt diff
 

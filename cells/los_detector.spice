@@ -28,6 +28,7 @@ XMSH pq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.121
 XMSL su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQL qa enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; tails held off in power-down
 
 * GAIN STAGES
 XMT1A s1a qa vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; 11 uA
@@ -42,6 +43,10 @@ XMT2B s2b qa vss vss sky130_fd_pr__nfet_01v8 w=76 l=1 nf=8 ad=11.02 as=13.775 pd
 XM2A o2b o1a s2a vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XM2B o2a o1b s2b vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XRS2 s2a s2b vss sky130_fd_pr__res_high_po_0p35 l=5.5
+* In power-down the sources sit at vdd, so no floating source drifts into o1a and o1b
+* through the gates; each switch adds under 1 fF to its source.
+XMS2A s2a en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2B s2b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRL2A vdd o2a vss sky130_fd_pr__res_high_po_0p35 l=39
 XRL2B vdd o2b vss sky130_fd_pr__res_high_po_0p35 l=39
 
@@ -97,6 +102,7 @@ XMCLD cd cd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 XMCLO c1 cd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOP present_raw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; 4.4 uA
 XMON present_raw c1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDP present_raw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; held at vdd in power-down
 XMPDC c1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT

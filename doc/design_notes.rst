@@ -898,3 +898,41 @@ rose (row ``los_detector_start_up``).
 The detector draws about 93 uA at tt. Its bias rises with temperature and with low resistors,
 to 101 uA at ff_cold and 118 uA at ff, 100 C, 1.71 V, over the plan's 100 uA. The power rows
 are judged at tt and hold, and the excess stays in ``signoff/pending``.
+
+Detector in power-down: a comparator node left floating over vdd
+------------------------------------------------------------------
+
+The first CI run of the detector on the TIA outputs failed ``powerdown_with_light`` at three
+corners. At ss_cold the comparator's output node ``present_raw`` sat 55.9 mV over ``vdd``
+17 us after ``en`` fell: with ``vbp`` at ``vdd`` and ``c1`` held low, both of its devices were
+off, the step of ``vbp`` lifted it through the PMOS's gate-drain overlap, and at 0 C nothing
+took it back. At tt and ff_cold the first stage's loads ``o1a`` and ``o1b`` read 1 uV over
+``vdd``: the second stage's sources floated up through subthreshold current and pushed current
+into them through the gates.
+
+Power-down now drives these nodes to a rail: a PMOS switch holds ``present_raw`` at ``vdd``
+(``los_raw`` is high in power-down either way), an NMOS switch holds the multiplier's gate
+``qa`` at 0, so every tail is fully off, and two PMOS switches hold the second stage's sources at
+``vdd``, each adding under 1 fF. With these the largest excess was 0.6 uV, and it changed sign
+from one time point to the next in the body nodes of switches at ``vdd``: the trapezoidal rule
+ringing at reltol 1e-6. The bench now runs at reltol 1e-7 with Gear's rule, and every lane node
+stays within 0.02 uV of ``vdd`` at the four corners (``signoff sim signoff/alfrin.toml
+powerdown_light`` at each corner). The levels at tt moved by under 5 % (A 3.37 uApp, D 5.59 uApp,
+``signoff sim signoff/alfrin.toml los_levels --corner tt --samples 0``), and the wake-up run at
+ss_cold still reads no errors with ``los_raw`` low. ``los_powerdown`` was not run again, so the
+leakage above is from the detector before these switches.
+
+CI time
+-------
+
+That CI run took 2285 s, over the 30 minutes that CI is held to. Its run order showed why:
+``signoff`` started the benches in the order of the first rows that read them, so the single
+chain run, about 17 minutes of CPU a corner, began only after the level bench's 96 places,
+and ran with half the cores idle. Three changes:
+
+- The LOS event rows now come first among the project's rows, so the chain run starts early.
+- The mismatch samples at the two crossings run new benches, ``los_deassert`` and
+  ``los_assert``, the same search for the one level that their rows read: 8 block runs and the
+  lane's own run a sample in place of 18. At ff, 100 C, 1.71 V, 30 samples took 828 s of CPU.
+- ``two_lane_data`` runs with a largest step of 25 ps in place of 10 ps: at tt its figures
+  agree to 0.1 mV (supply droop and rise) or closer, in 127 s of CPU in place of 586 s.

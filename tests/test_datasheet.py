@@ -109,6 +109,23 @@ def test_level_spread_from_the_samples_of_each_place(tmp_path):
     assert "     - 0\n     - 13.00\n" in table
 
 
+def test_level_spread_from_a_bench_of_one_level(tmp_path):
+    level_run(tmp_path, "tt", 3.0, 6.0, 6.02)
+    level_run(tmp_path, "ff_cold_temp_100_vdd_1.71", 4.0, 8.0, 6.02)
+    for index, high in enumerate((7.0, 9.0), start=1):
+        folder = tmp_path / "spec" / "los_deassert" / f"ff_cold_temp_100_vdd_1.71_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"deassert_uapp = {high}\n")
+    nominal, spread = datasheet.los_levels(tmp_path, PLACES)["fast hot"]
+    assert nominal["deassert_uapp"] == 8.0
+    assert list(spread) == ["deassert_uapp"]
+    assert spread["deassert_uapp"] == (pytest.approx(8.0), pytest.approx(2 ** 0.5), 2)
+    row = "\n".join(datasheet.los_levels_table({"fast hot": (nominal, spread)}))
+    # D plus three sigma is 8 + 3 x 1.414; the other spread cells stay empty
+    assert f"     - {8 + 3 * 2 ** 0.5:.2f}\n" in row
+    assert "     - 2\n" in row
+
+
 def test_level_table_needs_every_place_and_readable_logs(tmp_path):
     level_run(tmp_path, "tt", 3.0, 6.0, 6.02)
     with pytest.raises(datasheet.DatasheetError, match="fast hot"):

@@ -204,7 +204,8 @@ the chain on the low cutoff within 1 % at every corner, against 15 % allowed.
 The generated tables below still come from the run named in their header, made with the first
 detector on cell 2's outputs, and were not generated again for the detector on the TIA
 outputs. The loss-of-signal levels and times of the present detector are in the table that
-follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
+follows, from ``.ci/run`` on a clean clone of commit cf91020 on 2026-12-21. At the two crossings
+the mismatch samples search only the level that their row reads.
 
 .. list-table:: Loss-of-signal levels and times, detector on the TIA outputs
    :header-rows: 1
@@ -221,9 +222,9 @@ follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
      - 3.37
      - 5.59
      - 4.38
-     - 2.74
-     - 6.49
-     - 3.58
+     - 2.59
+     - 6.29
+     - 3.57
    * - ss_hot
      - 3.19
      - 5.51
@@ -249,16 +250,16 @@ follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
      - 3.19
      - 5.35
      - 4.51
-     - 2.12
-     - 6.33
-     - 2.37
+     - 
+     - 6.08
+     - 
    * - ss, 0 °C, 1.89 V, high passives
      - 3.52
      - 5.59
      - 4.01
-     - 2.88
-     - 6.52
-     - 3.54
+     - 2.76
+     - 
+     - 
 
 .. list-table:: Loss-of-signal times from the single chain run
    :header-rows: 1
@@ -271,7 +272,7 @@ follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
      - ff_cold
    * - light going dark to los rising (µs)
      - 2.663
-     - 2.963
+     - 2.943
      - 2.683
      - 2.443
    * - data stopping on steady light to los rising (µs)
@@ -293,7 +294,7 @@ follows, from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21.
      - 1111
      - 1277
      - 1270
-     - 909.5
+     - 909.4
 
 .. include:: datasheet_results.rst
 

@@ -895,7 +895,7 @@ in power-down (``signoff sim signoff/alfrin.toml los_powerdown``). The wake-up r
 prints ``los_raw`` over its measured bits, which shows the multiplier started after ``en``
 rose (row ``los_detector_start_up``).
 
-The detector draws about 93 uA at tt. Its bias rises with temperature and with low resistors,
+The detector draws about 94 uA at tt. Its bias rises with temperature and with low resistors,
 to 101 uA at ff_cold and 118 uA at ff, 100 C, 1.71 V, over the plan's 100 uA. The power rows
 are judged at tt and hold, and the excess stays in ``signoff/pending``.
 

@@ -8,7 +8,7 @@ from the behavioural model. R11 to R15 come from the review of the second lane, 
 power-down mode and the loss-of-signal detector before they were built, C11 from the two-lane
 runs, R16 and R17 from the review of the built two lanes, and C12 from the detector's level
 bench at a crossing. R23 and R24 come from the review of the built detector, and their
-figures from ``.ci/run`` on a clean clone of commit 357aab8 on 2026-12-21 (``signoff run
+figures from ``.ci/run`` on a clean clone of commit cf91020 on 2026-12-21 (``signoff run
 signoff/alfrin.toml``, 30 mismatch samples with fixed seeds at each sampled place). The figures of R11, R12 and R14 to R17 and of C12 come from ``signoff run
 signoff/alfrin.toml`` by ``make signoff`` in the working tree of commit a29b981 on 2026-12-21,
 and the others from the same run on a clean clone of commit a26262c earlier that day. Both
@@ -310,8 +310,11 @@ crossings``.
        falls, 17 us of dark, data back until ``los`` falls and 128 bits after, then steady
        light. Each row is judged on its own event, its edges counted up to the next event.
      - ``los_assert_dark``, ``los_assert_steady``, ``los_deassert_time`` and their edge and
-       error rows at every corner: DARK_FIGURES. At tt the run takes 711 s of CPU against
-       1337 s for the three earlier runs (``signoff sim`` of each at tt).
+       error rows at every corner: dark to ``los`` rising in 2.44 to 2.94 us, steady light
+       in 1.99 to 2.19 us, the data's return to ``los`` falling in 10.41 to 10.49 us, one
+       edge each and no bit errors. At tt the run takes 711 s of CPU against 1337 s for the
+       three earlier runs (``signoff sim`` of each at tt). Its rows now come first among the
+       project's, so it starts early, and ``.ci/run`` took 1596 s.
    * - R24
      - The threshold followed the cells' I*R, but the tap's gain from the photodiode moved by
        9.9 dB over the ranges, and the detector's offsets added to it. At ff, 100 C, 1.71 V,
@@ -322,8 +325,8 @@ crossings``.
        biased from a beta multiplier, so each gain is a ratio of resistors, and its threshold
        is a copy of the shared reference current through resistors of R_F's kind. The
        rectifiers see a swing large enough to follow the peak.
-     - ``los_deassert_level_mismatch_fast_hot``: D 6.33 uApp (mean plus 3 sigma) at ff, 100 C,
-       1.71 V, low passives. ``los_assert_level_mismatch_high_supply``: A 2.88 uApp (mean less
-       3 sigma) at ss, 0 C, 1.89 V, high passives. ``los_hysteresis_mismatch``: 3.58 dB (mean
+     - ``los_deassert_level_mismatch_fast_hot``: D 6.08 uApp (mean plus 3 sigma) at ff, 100 C,
+       1.71 V, low passives. ``los_assert_level_mismatch_high_supply``: A 2.76 uApp (mean less
+       3 sigma) at ss, 0 C, 1.89 V, high passives. ``los_hysteresis_mismatch``: 3.57 dB (mean
        less 3 sigma) at tt. On nominal devices A lies within 3.19 to 3.84 uApp and D within
        5.35 to 5.83 uApp over the four corners and both crossings.

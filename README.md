@@ -108,7 +108,7 @@ The modes and the two lanes are the project's own rows, met in the same run:
 | `lane_isolation`: own transimpedance over crosstalk, 1 to 400 MHz | >= 60 dB | 111.2 dB | ss_cold | `dual_receiver`, extracted DOC loops |
 | `two_lane_data`: victim errors at 5 uApp beside a 40 uApp aggressor that powers down and back up | 0 | 0 | every corner | `dual_receiver`, extracted DOC loops |
 | `mode_change_inputs`: aggressor's inputs over `vpd` in the same run | <= 0 mV | -830 mV | ss_hot | `dual_receiver`, extracted DOC loops |
-| `two_lane_power`: both lanes running, with their detectors | <= 14.4 mW | 14.05 mW | tt | `dual_receiver`, extracted DOC loops |
+| `two_lane_power`: both lanes running, with their detectors | <= 14.4 mW | 14.12 mW | tt | `dual_receiver`, extracted DOC loops |
 
 In power-down with light, both TIA inputs sit at least 1.69 V below `vpd` (ss_hot), and the
 highest lane node is one held exactly at `vdd`. After `en` rises, the first run of 128
@@ -117,8 +117,8 @@ against an aim of 20 us. The victim's eye beside the switching aggressor is 632,
 382 mV.
 
 The loss of signal is held by rows of the project's own. Their figures come from `.ci/run` on a
-clean clone of commit 357aab8 on 2026-12-21 (`signoff run signoff/alfrin.toml`), the first run
-with the detector on the TIA outputs. A and D are in uApp of light on 10 uA of average light,
+clean clone of commit cf91020 on 2026-12-21 (`signoff run signoff/alfrin.toml`), with the
+detector on the TIA outputs. A and D are in uApp of light on 10 uA of average light,
 with PRBS7 at 400 Mb/s, and each mismatch row holds 30 samples with fixed seeds:
 
 | Row | Limit | Worst | Where | Simulated with |
@@ -128,17 +128,17 @@ with PRBS7 at 400 Mb/s, and each mismatch row holds 30 samples with fixed seeds:
 | `los_deassert_level`: D, the same runs | <= 10 uApp | 5.83 uApp | ss_cold | the same |
 | `los_deassert_level_fast_hot`: D at ff, 100 C, 1.71 V, low passives | <= 10 uApp | 5.35 uApp | that crossing | the same |
 | `los_hysteresis`: 20 log10(D/A) | >= 1.5 dB | 3.63 dB | ss_cold | the same |
-| `los_assert_level_mismatch`: A, mean less 3 sigma | >= 1.5 uApp | 2.74 uApp | tt | the same, mismatch |
-| `los_deassert_level_mismatch`: D, mean plus 3 sigma | <= 10 uApp | 6.49 uApp | tt | the same, mismatch |
-| `los_hysteresis_mismatch`: 20 log10(D/A), mean less 3 sigma | >= 1.5 dB | 3.58 dB | tt | the same, mismatch |
-| `los_deassert_level_mismatch_fast_hot`: D, mean plus 3 sigma | <= 10 uApp | 6.33 uApp | ff, 100 C, 1.71 V, low passives | the same, mismatch |
-| `los_assert_level_mismatch_high_supply`: A, mean less 3 sigma | >= 1.5 uApp | 2.88 uApp | ss, 0 C, 1.89 V, high passives | the same, mismatch |
+| `los_assert_level_mismatch`: A, mean less 3 sigma | >= 1.5 uApp | 2.59 uApp | tt | the same, mismatch |
+| `los_deassert_level_mismatch`: D, mean plus 3 sigma | <= 10 uApp | 6.29 uApp | tt | the same, mismatch |
+| `los_hysteresis_mismatch`: 20 log10(D/A), mean less 3 sigma | >= 1.5 dB | 3.57 dB | tt | the same, mismatch |
+| `los_deassert_level_mismatch_fast_hot`: D, mean plus 3 sigma | <= 10 uApp | 6.08 uApp | ff, 100 C, 1.71 V, low passives | the same, mismatch (D alone searched) |
+| `los_assert_level_mismatch_high_supply`: A, mean less 3 sigma | >= 1.5 uApp | 2.76 uApp | ss, 0 C, 1.89 V, high passives | the same, mismatch (A alone searched) |
 | `los_steady_light_mismatch`: samples where LOS does not rise on steady light | 0 | 0 of 30 | tt | the same, mismatch |
-| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | 2.96 us | ss_hot | `receiver` and `los_filter` in one run, extracted DOC loop |
+| `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | 2.94 us | ss_hot | `receiver` and `los_filter` in one run, extracted DOC loop |
 | `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | 2.19 us | ss_hot | the same |
-| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | 10.5 us | ss_cold | the same |
+| `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | 10.49 us | ss_cold | the same |
 | `los_deassert_errors`: errors in the 128 bits after `los` falls | 0 | 0 | every corner | the same |
-| `los_detector_start_up`: `los_raw` over the measured bits after `en` rises | <= 0.9 V | 1.4e-06 V | tt | `receiver`, wake-up run (`signoff sim ... wake_up --corner tt`; the clean-clone run had not reported it when this was written) |
+| `los_detector_start_up`: `los_raw` over the measured bits after `en` rises | <= 0.9 V | 6.7e-06 V | ss_hot | `receiver`, wake-up run |
 
 The threshold follows the path's gain: over the four corners and both crossings A lies within
 3.19 to 3.84 uApp and D within 5.35 to 5.83 uApp, where the first detector's levels moved with a
@@ -146,12 +146,12 @@ tap gain that spread by 9.9 dB. At each place:
 
 | Place | A (uApp) | D (uApp) | Hysteresis (dB) | A, mean less 3 sigma | D, mean plus 3 sigma | Hysteresis, mean less 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | 3.37 | 5.59 | 4.38 | 2.74 | 6.49 | 3.58 |
+| tt | 3.37 | 5.59 | 4.38 | 2.59 | 6.29 | 3.57 |
 | ss_hot | 3.19 | 5.51 | 4.76 |  |  |  |
 | ss_cold | 3.84 | 5.83 | 3.63 |  |  |  |
 | ff_cold | 3.47 | 5.51 | 4.01 |  |  |  |
-| ff, 100 C, 1.71 V, low passives | 3.19 | 5.35 | 4.51 | 2.12 | 6.33 | 2.37 |
-| ss, 0 C, 1.89 V, high passives | 3.52 | 5.59 | 4.01 | 2.88 | 6.52 | 3.54 |
+| ff, 100 C, 1.71 V, low passives | 3.19 | 5.35 | 4.51 |  | 6.08 |  |
+| ss, 0 C, 1.89 V, high passives | 3.52 | 5.59 | 4.01 | 2.76 |  |  |
 
 The three chain events run in one 50 us transient a corner (`los_events`): data from the
 operating point until `los` falls, dark from 13 us, data back from 30 us, and steady light
@@ -213,13 +213,11 @@ and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 
 at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
 `doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
 schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
-the tests use and calls `make test`. On 8 cores `.ci/run` had run for 57 minutes on a clean clone of
-357aab8 with an empty HOME when this was written, past the specification's 30-minute aim, and
-had not yet printed its verdict; every level and chain-event row above had been met. For its first
-26 minutes that run shared the machine with about five other ngspice runs, so it overstates the
-time on an idle machine. The single loss-of-signal run of the chain, about 12 minutes of CPU a
-corner, and the level bench's 96 runs (30 mismatch samples at each of three places) are its
-longest parts.
+the tests use and calls `make test`. On 8 cores `.ci/run` took 1596 s (26.6 minutes) on a
+clean clone of cf91020 with an empty HOME, `signoff run signoff/alfrin.toml` 1465 s of it; for
+its last 13 minutes two other jobs shared the machine. The single loss-of-signal run of the
+chain, about 17 minutes a corner, starts first among the project's benches, and the mismatch
+samples at the two crossings search only the level that their rows read.
 
 ## Ports
 

@@ -209,7 +209,7 @@ def los_levels(run, places=LOS_PLACES, benches=LEVEL_BENCHES):
                     continue
                 figures = log_figures(path / "command.log", list(names))
                 if parts[3] is None:
-                    if names == LOS_LEVELS:
+                    if bench == benches[0][0]:
                         nominal = figures
                 else:
                     samples.setdefault(parts[3], {}).update(figures)

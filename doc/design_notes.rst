@@ -919,7 +919,11 @@ ringing at reltol 1e-6. The bench now runs at reltol 1e-7 with Gear's rule, and 
 stays within 0.02 uV of ``vdd`` at the four corners (``signoff sim signoff/alfrin.toml
 powerdown_light`` at each corner). The levels at tt moved by under 5 % (A 3.37 uApp, D 5.59 uApp,
 ``signoff sim signoff/alfrin.toml los_levels --corner tt --samples 0``), and the wake-up run at
-ss_cold still reads no errors with ``los_raw`` low. ``los_powerdown`` was not run again, so the
+ss_cold still reads no errors with ``los_raw`` low. Where leakage peaks, at ff, 100 C,
+1.89 V, the row reads 0 mV with every node within 0.011 uV of ``vdd`` (``signoff sim
+signoff/alfrin.toml powerdown_light --corner ff_cold --at temp=100 --at vdd=1.89``), and the
+wake-up run at ff, 100 C, 1.71 V reads no errors with ``los_raw`` at 0.13 mV (``signoff sim
+signoff/alfrin.toml wake_up --corner ff_cold --at temp=100 --at vdd=1.71``). ``los_powerdown`` was not run again, so the
 leakage above is from the detector before these switches.
 
 CI time

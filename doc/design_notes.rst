@@ -902,7 +902,7 @@ are judged at tt and hold, and the excess stays in ``signoff/pending``.
 Detector in power-down: a comparator node left floating over vdd
 ------------------------------------------------------------------
 
-The first CI run of the detector on the TIA outputs failed ``powerdown_with_light`` at three
+The project's CI run of commit 42da586, the first of the detector on the TIA outputs, failed ``powerdown_with_light`` at three
 corners. At ss_cold the comparator's output node ``present_raw`` sat 55.9 mV over ``vdd``
 17 us after ``en`` fell: with ``vbp`` at ``vdd`` and ``c1`` held low, both of its devices were
 off, the step of ``vbp`` lifted it through the PMOS's gate-drain overlap, and at 0 C nothing
@@ -929,14 +929,18 @@ leakage above is from the detector before these switches.
 CI time
 -------
 
-That CI run took 2285 s, over the 30 minutes that CI is held to. Its run order showed why:
-``signoff`` started the benches in the order of the first rows that read them, so the single
+That CI run took 2285 s, over the 30 minutes that CI is held to. The run order of the
+clean-clone run of 357aab8, whose times are given here, showed why: ``signoff`` started the benches in the order of the first rows that read them, so the single
 chain run, about 17 minutes of CPU a corner, began only after the level bench's 96 places,
 and ran with half the cores idle. Three changes:
 
 - The LOS event rows now come first among the project's rows, so the chain run starts early.
 - The mismatch samples at the two crossings run new benches, ``los_deassert`` and
   ``los_assert``, the same search for the one level that their rows read: 8 block runs and the
-  lane's own run a sample in place of 18. At ff, 100 C, 1.71 V, 30 samples took 828 s of CPU.
+  lane's own run a sample in place of 18. At tt, 100 C, 1.71 V, its 30 samples took 828 s of
+  CPU (``signoff sim signoff/alfrin.toml los_deassert --corner tt``, which keeps the row's
+  temperature and supply).
 - ``two_lane_data`` runs with a largest step of 25 ps in place of 10 ps: at tt its figures
-  agree to 0.1 mV (supply droop and rise) or closer, in 127 s of CPU in place of 586 s.
+  agree to 0.1 mV (supply droop and rise) or closer, in 127 s of CPU in place of 586 s
+  (``signoff sim signoff/alfrin.toml two_lane_data --corner tt`` against the same bench in
+  the clean-clone run of 357aab8).

@@ -14,11 +14,13 @@ RATE = 400e6
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
 STEP_TIME = 800e-9
-END_TIME = 2.2e-6
+READ_TIME = 2.2e-6
+CHECK_TIME = 7.0e-6
 
 # SEARCH
 # Light amplitudes in uApp at 10 uA of average light. Each run starts from signal present at
 # PRESENT_UAPP (assert) or from dark (deassert) and steps to the trial amplitude at STEP_TIME.
+# los_raw is read at READ_TIME, and again at CHECK_TIME to show whether the read had settled.
 PRESENT_UAPP = 20.0
 LOWEST_UAPP = 0.5
 HIGHEST_UAPP = 20.0
@@ -37,7 +39,7 @@ class RangeError(LevelError):
         self.below = below
 
 
-def differential_points(levels, rate=RATE, edge=EDGE, first_edge=FIRST_EDGE, end=END_TIME):
+def differential_points(levels, rate=RATE, edge=EDGE, first_edge=FIRST_EDGE, end=CHECK_TIME):
     """Corner points (time, volts) of a differential PRBS7 NRZ whose peak-to-peak amplitude
     follows levels, a list of (from time, volts peak to peak); zero before the first edge."""
     if not levels or levels[0][0] > first_edge:
@@ -103,17 +105,17 @@ def hysteresis_db(assert_level, deassert_level):
 
 
 def read_run(log, supply):
-    """los_raw before the step and at the end of a block run, as logic levels. The state
-    before the step must be settled; at the end, a run still on its way counts by half the
-    supply, since the regeneration through the threshold takes longest next to the level."""
+    """los_raw before the step, at the read and at the end of a block run, as logic levels.
+    The state before the step must be settled; later, a run still on its way counts by half
+    the supply, since the regeneration through the threshold takes longest next to the level."""
     try:
-        found = read_figures(log, ["los_before", "los_after", "sense_mv"])
+        found = read_figures(log, ["los_before", "los_read", "los_end", "sense_mv"])
     except ModelError as failure:
         raise LevelError(str(failure)) from None
     before = found["los_before"]
     if 0.2 * supply < before < 0.8 * supply:
         raise LevelError(f"{log}: los_before = {before:.3g} V, neither low nor high on {supply:g} V")
-    return before > supply / 2, found["los_after"] > supply / 2, found["sense_mv"]
+    return before > supply / 2, found["los_read"] > supply / 2, found["los_end"] > supply / 2, found["sense_mv"]
 
 
 class Block:
@@ -127,14 +129,22 @@ class Block:
         self.supply = supply
         self.sense_mv = None
         self.runs = 0
+        self.unsettled = 0
 
     def run(self, before_uapp, after_uapp):
-        """One run from before_uapp stepping to after_uapp; returns los_raw before and after."""
+        """One run from before_uapp stepping to after_uapp; returns los_raw before the step and
+        at the read. A run whose los_raw at the read differs from its level at CHECK_TIME is
+        counted as unsettled."""
         volts = lambda uapp: uapp * 1e-6 * self.gain_ohm
         points = differential_points([(0.0, volts(before_uapp)), (STEP_TIME, volts(after_uapp))])
         write_stimulus(self.directory / "los_stimulus.sp", points, self.tapp, self.tapn)
-        log = run_deck("los_block", self.directory, self.header, self.netlist)
-        before, after, sense_mv = read_run(log, self.supply)
+        times = {"t_step": STEP_TIME, "t_read": READ_TIME, "t_end": CHECK_TIME}
+        log = run_deck("los_block", self.directory, self.header, self.netlist, times)
+        before, after, end, sense_mv = read_run(log, self.supply)
+        if end != after:
+            self.unsettled += 1
+            print(f"unsettled: {before_uapp:g} to {after_uapp:.4f} uApp, los_raw {'high' if after else 'low'} "
+                  f"at {READ_TIME * 1e6:g} us and {'high' if end else 'low'} at {CHECK_TIME * 1e6:g} us", flush=True)
 
         # Every run of a sample must draw the same devices: a change here means that the
         # mismatch moved between runs and the bisection would mix samples.
@@ -227,6 +237,7 @@ def main(argv=None):
         "detector_ua": read_figures(directory / "los_block.log", ["detector_ua"])["detector_ua"],
         "sense_mv": block.sense_mv,
         "block_runs": block.runs,
+        "unsettled_runs": block.unsettled,
     })
     for name, value in figures.items():
         if not math.isfinite(value):

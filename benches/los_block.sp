@@ -1,7 +1,11 @@
 * Alfrin loss-of-signal detector alone, driven through the tap's source impedance
 * los_stimulus.sp, written into the run folder for each run, holds the sources sp and sn:
-* the tap's DC levels with the differential PRBS7 on them, the level stepping at 800 ns.
+* the tap's DC levels with the differential PRBS7 on them, the level stepping at t_step.
+* los_raw is read at t_read and again at t_end, the end of a longer hold.
 .include los_stimulus.sp
+.csparam t_step={t_step}
+.csparam t_read={t_read}
+.csparam t_end={t_end}
 Vdd vdd 0 {vdd}
 Vdet vdd_det 0 {vdd}
 
@@ -33,10 +37,15 @@ let detector_ua = -i(Vdet) * 1e6
 let sense_mv = (v(xdet.ssig) - v(xdet.srep)) * 1e3
 echo "detector_ua = $&detector_ua"
 echo "sense_mv = $&sense_mv"
-tran 400p 2.2u 0 2n
-meas tran los_before avg v(los_raw) from=780n to=800n
-meas tran los_after avg v(los_raw) from=2.18u to=2.2u
+tran 400p $&t_end 0 2n
+let before_from = t_step - 20n
+let read_from = t_read - 20n
+let end_from = t_end - 20n
+meas tran los_before avg v(los_raw) from=$&before_from to=$&t_step
+meas tran los_read avg v(los_raw) from=$&read_from to=$&t_read
+meas tran los_end avg v(los_raw) from=$&end_from to=$&t_end
 echo "los_before = $&los_before"
-echo "los_after = $&los_after"
+echo "los_read = $&los_read"
+echo "los_end = $&los_end"
 .endc
 .end

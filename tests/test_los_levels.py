@@ -61,9 +61,13 @@ def test_stimulus_refuses_levels_out_of_order():
 
 
 # RUN LOGS
-def test_read_run_gives_levels_before_and_after():
-    assert read_run(CASES / "asserted.log", 1.8) == (False, True, pytest.approx(41.75, abs=0.01))
-    assert read_run(CASES / "deasserted.log", 1.8) == (True, False, pytest.approx(41.75, abs=0.01))
+def test_read_run_gives_levels_before_at_the_read_and_at_the_end():
+    assert read_run(CASES / "asserted.log", 1.8) == (False, True, True, pytest.approx(41.75, abs=0.01))
+    assert read_run(CASES / "deasserted.log", 1.8) == (True, False, False, pytest.approx(41.75, abs=0.01))
+
+
+def test_read_run_tells_a_late_rise_from_the_read():
+    assert read_run(CASES / "late.log", 1.8)[:3] == (False, False, True)
 
 
 def test_read_run_fails_on_a_missing_or_garbled_figure(tmp_path):

@@ -14,13 +14,16 @@ RATE = 400e6
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
 STEP_TIME = 800e-9
-READ_TIME = 2.2e-6
-CHECK_TIME = 7.0e-6
+
+# HOLDS
+# Times after the step at which los_raw is read and read again. Next to a level the rectified
+# difference creeps through the threshold for microseconds, so a run whose los_raw changes
+# between the two is run again with the next, longer pair.
+HOLDS = ((3.0e-6, 4.5e-6), (6.0e-6, 9.0e-6), (12.0e-6, 18.0e-6))
 
 # SEARCH
 # Light amplitudes in uApp at 10 uA of average light. Each run starts from signal present at
 # PRESENT_UAPP (assert) or from dark (deassert) and steps to the trial amplitude at STEP_TIME.
-# los_raw is read at READ_TIME, and again at CHECK_TIME to show whether the read had settled.
 PRESENT_UAPP = 20.0
 LOWEST_UAPP = 0.5
 HIGHEST_UAPP = 20.0
@@ -39,7 +42,7 @@ class RangeError(LevelError):
         self.below = below
 
 
-def differential_points(levels, rate=RATE, edge=EDGE, first_edge=FIRST_EDGE, end=CHECK_TIME):
+def differential_points(levels, rate=RATE, edge=EDGE, first_edge=FIRST_EDGE, end=STEP_TIME + HOLDS[0][1]):
     """Corner points (time, volts) of a differential PRBS7 NRZ whose peak-to-peak amplitude
     follows levels, a list of (from time, volts peak to peak); zero before the first edge."""
     if not levels or levels[0][0] > first_edge:
@@ -104,6 +107,22 @@ def hysteresis_db(assert_level, deassert_level):
     return 20 * math.log10(deassert_level / assert_level)
 
 
+def settled_read(run, holds=HOLDS):
+    """los_raw of one trial, held until it stays put. run(read, end) gives the levels before
+    the step, at the read and at the end; each pair of holds is tried in turn until the two
+    agree. Returns (before, level, longer holds, unsettled), where unsettled means that even
+    the last pair disagreed and level is then the one at its end."""
+    if not holds:
+        raise ValueError("need at least one pair of holds")
+    for longer, (read, end) in enumerate(holds):
+        if not 0 < read < end:
+            raise ValueError("each read must come before its end")
+        before, at_read, at_end = run(read, end)
+        if at_read == at_end:
+            return before, at_read, longer, False
+    return before, at_end, longer, True
+
+
 def read_run(log, supply):
     """los_raw before the step, at the read and at the end of a block run, as logic levels.
     The state before the step must be settled; later, a run still on its way counts by half
@@ -129,22 +148,19 @@ class Block:
         self.supply = supply
         self.sense_mv = None
         self.runs = 0
+        self.longer_holds = 0
         self.unsettled = 0
 
-    def run(self, before_uapp, after_uapp):
-        """One run from before_uapp stepping to after_uapp; returns los_raw before the step and
-        at the read. A run whose los_raw at the read differs from its level at CHECK_TIME is
-        counted as unsettled."""
+    def simulate(self, before_uapp, after_uapp, read, end):
+        """One simulation from before_uapp stepping to after_uapp, held until end after the
+        step; returns los_raw before the step, at read and at end."""
         volts = lambda uapp: uapp * 1e-6 * self.gain_ohm
-        points = differential_points([(0.0, volts(before_uapp)), (STEP_TIME, volts(after_uapp))])
+        points = differential_points([(0.0, volts(before_uapp)), (STEP_TIME, volts(after_uapp))],
+                                     end=STEP_TIME + end)
         write_stimulus(self.directory / "los_stimulus.sp", points, self.tapp, self.tapn)
-        times = {"t_step": STEP_TIME, "t_read": READ_TIME, "t_end": CHECK_TIME}
+        times = {"t_step": STEP_TIME, "t_read": STEP_TIME + read, "t_end": STEP_TIME + end}
         log = run_deck("los_block", self.directory, self.header, self.netlist, times)
-        before, after, end, sense_mv = read_run(log, self.supply)
-        if end != after:
-            self.unsettled += 1
-            print(f"unsettled: {before_uapp:g} to {after_uapp:.4f} uApp, los_raw {'high' if after else 'low'} "
-                  f"at {READ_TIME * 1e6:g} us and {'high' if end else 'low'} at {CHECK_TIME * 1e6:g} us", flush=True)
+        before, at_read, at_end, sense_mv = read_run(log, self.supply)
 
         # Every run of a sample must draw the same devices: a change here means that the
         # mismatch moved between runs and the bisection would mix samples.
@@ -152,8 +168,20 @@ class Block:
             self.sense_mv = sense_mv
         elif abs(sense_mv - self.sense_mv) > 1e-3:
             raise LevelError(f"the detector's dark operating point moved between runs ({self.sense_mv} against {sense_mv} mV)")
+        if at_read != at_end:
+            print(f"{before_uapp:g} to {after_uapp:.4f} uApp: los_raw {'high' if at_read else 'low'} "
+                  f"{read * 1e6:g} us after the step and {'high' if at_end else 'low'} at {end * 1e6:g} us", flush=True)
+        return before, at_read, at_end
+
+    def run(self, before_uapp, after_uapp):
+        """One trial from before_uapp stepping to after_uapp, held until los_raw has settled;
+        returns los_raw before the step and at the last read."""
+        before, level, longer, unsettled = settled_read(
+            lambda read, end: self.simulate(before_uapp, after_uapp, read, end))
         self.runs += 1
-        return before, after
+        self.longer_holds += longer
+        self.unsettled += unsettled
+        return before, level
 
     def keeps_signal(self, uapp):
         """From signal present down to uapp: True when los_raw stays low."""
@@ -237,6 +265,7 @@ def main(argv=None):
         "detector_ua": read_figures(directory / "los_block.log", ["detector_ua"])["detector_ua"],
         "sense_mv": block.sense_mv,
         "block_runs": block.runs,
+        "longer_holds": block.longer_holds,
         "unsettled_runs": block.unsettled,
     })
     for name, value in figures.items():

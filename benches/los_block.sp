@@ -6,6 +6,11 @@
 .csparam t_step={t_step}
 .csparam t_read={t_read}
 .csparam t_end={t_end}
+
+* ACCURACY
+* A read that has settled needs reltol 1e-4 and a largest step of 1 ns: with the default reltol
+* and 2 ns the rectified difference creeps by tenths of a millivolt over microseconds.
+.options reltol=1e-4
 Vdd vdd 0 {vdd}
 Vdet vdd_det 0 {vdd}
 
@@ -37,7 +42,7 @@ let detector_ua = -i(Vdet) * 1e6
 let sense_mv = (v(xdet.ssig) - v(xdet.srep)) * 1e3
 echo "detector_ua = $&detector_ua"
 echo "sense_mv = $&sense_mv"
-tran 400p $&t_end 0 2n
+tran 400p $&t_end 0 1n
 let before_from = t_step - 20n
 let read_from = t_read - 20n
 let end_from = t_end - 20n

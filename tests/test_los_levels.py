@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from alfrin.los_levels import LevelError, bisect, differential_points, hysteresis_db, read_run
+from alfrin.los_levels import LevelError, bisect, differential_points, hysteresis_db, read_run, settled_read
 
 CASES = Path(__file__).parent / "cases" / "los_levels"
 
@@ -58,6 +58,46 @@ def test_stimulus_steps_its_swing():
 def test_stimulus_refuses_levels_out_of_order():
     with pytest.raises(ValueError):
         differential_points([(0.0, 0.2), (100e-9, 0.05), (50e-9, 0.1)])
+
+
+# HOLDS
+def runs_giving(levels):
+    """A stand-in for the block's simulation: each call gives the next (before, read, end) and
+    records the holds it was asked for."""
+    asked = []
+
+    def run(read, end):
+        asked.append((read, end))
+        return levels[len(asked) - 1]
+    return run, asked
+
+
+def test_settled_read_takes_the_first_pair_that_agrees():
+    run, asked = runs_giving([(False, False, False)])
+    assert settled_read(run, ((3.0, 4.5), (6.0, 9.0))) == (False, False, 0, False)
+    assert asked == [(3.0, 4.5)]
+
+
+def test_settled_read_holds_longer_when_the_level_moves():
+    run, asked = runs_giving([(False, False, True), (False, True, True)])
+    assert settled_read(run, ((3.0, 4.5), (6.0, 9.0))) == (False, True, 1, False)
+    assert asked == [(3.0, 4.5), (6.0, 9.0)]
+    run, asked = runs_giving([(True, True, False), (True, False, False)])
+    assert settled_read(run, ((3.0, 4.5), (6.0, 9.0))) == (True, False, 1, False)
+
+
+def test_settled_read_counts_a_level_still_moving_at_the_last_hold():
+    run, asked = runs_giving([(False, False, True), (False, True, False)])
+    assert settled_read(run, ((3.0, 4.5), (6.0, 9.0))) == (False, False, 1, True)
+    assert len(asked) == 2
+
+
+def test_settled_read_refuses_a_read_after_its_end():
+    run, _ = runs_giving([(False, False, False)])
+    with pytest.raises(ValueError):
+        settled_read(run, ((4.5, 3.0),))
+    with pytest.raises(ValueError):
+        settled_read(run, ())
 
 
 # RUN LOGS

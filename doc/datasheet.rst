@@ -203,9 +203,11 @@ the chain on the low cutoff within 1 % at every corner, against 15 % allowed.
 
 The generated tables below still come from the run named in their header, made with the first
 detector on cell 2's outputs, and were not generated again for the detector on the TIA
-outputs. The loss-of-signal levels and times of the present detector are in the table that
-follows, from ``.ci/run`` on a clean clone of commit cf91020 on 2026-12-21. At the two crossings
-the mismatch samples search only the level that their row reads.
+outputs. The loss-of-signal levels of the present detector are in the table that follows, from
+``signoff sim signoff/alfrin.toml los_levels los_assert los_deassert`` at commit 09d9d50 on
+2026-12-21. Every run there settled, 15 of its 1092 runs after the longer hold. Its times are in
+the table after that, from ``.ci/run`` on a clean clone of commit cf91020 on 2026-12-21. At the
+two crossings the mismatch samples search only the level that their row reads.
 
 .. list-table:: Loss-of-signal levels and times, detector on the TIA outputs
    :header-rows: 1
@@ -219,45 +221,45 @@ the mismatch samples search only the level that their row reads.
      - D, mean + 3σ
      - hysteresis, mean − 3σ
    * - tt
-     - 3.37
-     - 5.59
-     - 4.38
-     - 2.59
-     - 6.29
-     - 3.57
-   * - ss_hot
-     - 3.19
+     - 3.90
      - 5.51
-     - 4.76
+     - 3.00
+     - 3.14
+     - 6.19
+     - 2.54
+   * - ss_hot
+     - 3.68
+     - 5.35
+     - 3.25
      - 
      - 
      - 
    * - ss_cold
-     - 3.84
-     - 5.83
-     - 3.63
+     - 4.19
+     - 5.75
+     - 2.75
      - 
      - 
      - 
    * - ff_cold
-     - 3.47
+     - 3.90
      - 5.51
-     - 4.01
+     - 3.00
      - 
      - 
      - 
    * - ff, 100 °C, 1.71 V, low passives
-     - 3.19
-     - 5.35
-     - 4.51
+     - 3.57
+     - 5.27
+     - 3.38
      - 
-     - 6.08
+     - 6.00
      - 
    * - ss, 0 °C, 1.89 V, high passives
-     - 3.52
-     - 5.59
      - 4.01
-     - 2.76
+     - 5.43
+     - 2.63
+     - 3.33
      - 
      - 
 
@@ -344,7 +346,11 @@ The assert level A is the largest light amplitude at which ``los_raw`` rises fro
 present, and the deassert level D the smallest at which it falls from dark, both on 10 µA of
 average light with PRBS7 at 400 Mb/s. They come from static runs of the detector, bisected, with
 the tap's gain from the lane's own AC run at the corner and the tap's operating point with its
-offset, never from a ramp of the light, whose lag would read as hysteresis. The mismatch rows
+offset, never from a ramp of the light, whose lag would read as hysteresis. Each run steps the
+light from 20 µApp (A) or from dark (D) to the trial amplitude and holds it until ``los_raw``
+has settled. ``los_raw`` is read 3 µs after the step and again at 4.5 µs, and a run whose two
+reads differ is repeated with both times doubled. Next to a level the detector takes several
+microseconds to decide. The mismatch rows
 take each sample's tap offset and detector together, at tt and at the two crossings where
 each level is nearest its limit: ff, 100 °C, 1.71 V with low passives for D, and ss, 0 °C,
 1.89 V with high passives for A. Each holds 30 samples with fixed seeds.

@@ -944,3 +944,43 @@ and ran with half the cores idle. Three changes:
   agree to 0.1 mV (supply droop and rise) or closer, in 127 s of CPU in place of 586 s
   (``signoff sim signoff/alfrin.toml two_lane_data --corner tt`` against the same bench in
   the clean-clone run of 357aab8).
+
+LOS levels: reads taken before the detector had decided
+-------------------------------------------------------
+
+The level bench stepped the light at 0.8 us and read ``los_raw`` over 2.18 to 2.20 us, 1.4 us
+after the step. From 20 uApp the signal rectifier droops on its tail current and the filters
+follow, so the rectified difference nears the threshold slowly, and next to the level the
+comparator and the hysteresis loop take longer still to regenerate. In block runs outside the bench at
+tt (the level bench's deck held 10 us, tap levels and gain from ``los_tap``), ``los_raw`` rose
+1.40, 1.69, 2.07 and 2.41 us after steps to 3.40, 3.60, 3.75 and 3.80 uApp, and 6.5 us after
+a step to 3.81 uApp. The bisection took each late rise for signal kept, so A read low and the
+hysteresis high. D read high as well, by less: from dark, 5.45 uApp fell 1.9 us after its step.
+
+A row came first. Every run read ``los_raw`` again at 7 us and counted the runs whose level
+had changed since the read (``unsettled_runs``), with a row at each place where the level
+rows run. At tt it read 5 of 17 runs (``signoff sim signoff/alfrin.toml los_levels --corner tt
+--samples 0`` at commit 24b3276).
+
+Holding longer alone did not settle every run, because the simulator crept. With a 2 ns
+largest step at the default reltol, the rectified difference 5.40 uApp from dark moved from
+-0.50 mV 2.7 us after the step to -0.25 mV at 9.6 us, and ``los_raw`` dipped to 0.54 V for
+about 30 ns 9.9 us after the step. At reltol 1e-4 with a 1 ns step it stays at -1.84 mV within
+0.01 mV from 3 us on. The value converges near -2.4 mV, at a 400 ps step with reltol 1e-4 or
+1e-5 and at a 2 ns step with reltol 1e-6, each of which costs about a third more. The 0.5 mV
+left moves a level by about 0.6 %.
+
+The bench now holds each run until ``los_raw`` has settled. It is read 3 us after the step and
+again at 4.5 us, and a run whose two reads differ is repeated with both times doubled, up to
+12 and 18 us. A run still moving at the last pair is counted, and its level at the end is
+used. ``signoff sim signoff/alfrin.toml los_levels los_assert los_deassert`` at commit 09d9d50
+ran every place and sample of the level rows: 15 of its 1092 runs needed the second pair (14
+assert and one deassert), none needed the third, and every ``los_level_settled`` row reads 0.
+At tt A moved from 3.37 to 3.90 uApp, D from 5.59 to 5.51 uApp and the hysteresis from 4.38 to
+3.00 dB, and under mismatch at tt the hysteresis reads 2.54 dB, mean less 3 sigma. Every level
+row is still met.
+
+The runs are 5.3 us long instead of 2.2 us and cost more a microsecond. At tt the level
+bench's three places took 503 s of CPU against 171 s before (``signoff sim signoff/alfrin.toml
+los_levels --corner tt --samples 0`` at 09d9d50 and at 9b45e23), and the three level benches
+at every place took 234 minutes of CPU, 30 minutes on 8 cores with nothing else running.

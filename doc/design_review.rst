@@ -6,10 +6,12 @@ and the plan alone. S1 to S3 come from a second reading of the plan and the spec
 C1 to C10 come from the crossings of the specification's ranges, from drawing the DOC loop and
 from the behavioural model. R11 to R15 come from the review of the second lane, the
 power-down mode and the loss-of-signal detector before they were built, C11 from the two-lane
-runs, R16 and R17 from the review of the built two lanes, and C12 from the detector's level
-bench at a crossing. R23 and R24 come from the review of the built detector, and their
-figures from ``.ci/run`` on a clean clone of commit cf91020 on 2026-12-21 (``signoff run
-signoff/alfrin.toml``, 30 mismatch samples with fixed seeds at each sampled place). The figures of R11, R12 and R14 to R17 and of C12 come from ``signoff run
+runs, R16 and R17 from the review of the built two lanes, and C12 and C13 from the detector's
+level bench. R23 and R24 come from the review of the built detector. R23's figures come from
+``.ci/run`` on a clean clone of commit cf91020 on 2026-12-21 (``signoff run
+signoff/alfrin.toml``), and R24's and C13's from ``signoff sim signoff/alfrin.toml los_levels
+los_assert los_deassert`` at commit 09d9d50 on 2026-12-21, with 30 mismatch samples with fixed
+seeds at each sampled place. The figures of R11, R12 and R14 to R17 and of C12 come from ``signoff run
 signoff/alfrin.toml`` by ``make signoff`` in the working tree of commit a29b981 on 2026-12-21,
 and the others from the same run on a clean clone of commit a26262c earlier that day. Both
 ended SIGNOFF PASS.
@@ -325,8 +327,14 @@ crossings``.
        biased from a beta multiplier, so each gain is a ratio of resistors, and its threshold
        is a copy of the shared reference current through resistors of R_F's kind. The
        rectifiers see a swing large enough to follow the peak.
-     - ``los_deassert_level_mismatch_fast_hot``: D 6.08 uApp (mean plus 3 sigma) at ff, 100 C,
-       1.71 V, low passives. ``los_assert_level_mismatch_high_supply``: A 2.76 uApp (mean less
-       3 sigma) at ss, 0 C, 1.89 V, high passives. ``los_hysteresis_mismatch``: 3.57 dB (mean
-       less 3 sigma) at tt. On nominal devices A lies within 3.19 to 3.84 uApp and D within
-       5.35 to 5.83 uApp over the four corners and both crossings.
+     - ``los_deassert_level_mismatch_fast_hot``: D 6.00 uApp (mean plus 3 sigma) at ff, 100 C,
+       1.71 V, low passives. ``los_assert_level_mismatch_high_supply``: A 3.33 uApp (mean less
+       3 sigma) at ss, 0 C, 1.89 V, high passives. ``los_hysteresis_mismatch``: 2.54 dB (mean
+       less 3 sigma) at tt. On nominal devices A lies within 3.57 to 4.19 uApp and D within
+       5.27 to 5.75 uApp over the four corners and both crossings.
+   * - C13
+     - The level bench read ``los_raw`` 1.4 us after each step. Near A the detector decides
+       later, so A read 3.37, not 3.90 uApp, at tt.
+     - moderate
+     - Each run held until two reads agree.
+     - ``los_level_settled`` rows, 0 at every place.

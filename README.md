@@ -116,24 +116,30 @@ error-free bits starts 0.69, 0.73, 0.88 and 0.63 us later (tt, ss_hot, ss_cold, 
 against an aim of 20 us. The victim's eye beside the switching aggressor is 632, 748, 1111 and
 382 mV.
 
-The loss of signal is held by rows of the project's own. Their figures come from `.ci/run` on a
-clean clone of commit cf91020 on 2026-12-21 (`signoff run signoff/alfrin.toml`), with the
-detector on the TIA outputs. A and D are in uApp of light on 10 uA of average light,
-with PRBS7 at 400 Mb/s, and each mismatch row holds 30 samples with fixed seeds:
+The loss of signal is held by rows of the project's own, with the detector on the TIA outputs.
+The level rows' figures come from `signoff sim signoff/alfrin.toml los_levels los_assert
+los_deassert` at commit 09d9d50 on 2026-12-21, and the others from `.ci/run` on a clean clone
+of commit cf91020 on 2026-12-21 (`signoff run signoff/alfrin.toml`). A and D are in uApp of
+light on 10 uA of average light, with PRBS7 at 400 Mb/s, and each mismatch row holds 30
+samples with fixed seeds. Each run of the level search holds its trial amplitude until
+`los_raw` has settled: it is read 3 us after the step and again at 4.5 us, and a run whose two
+reads differ is repeated with both times doubled. In that sim 15 of the 1092 runs needed the
+longer hold, and none differed there:
 
 | Row | Limit | Worst | Where | Simulated with |
 |---|---|---|---|---|
-| `los_assert_level`: A, from static runs of the detector | >= 1.5 uApp | 3.19 uApp | ss_hot | detector, tap gain of the `receiver` chain |
-| `los_assert_level_high_supply`: A at ss, 0 C, 1.89 V, high passives | >= 1.5 uApp | 3.52 uApp | that crossing | the same |
-| `los_deassert_level`: D, the same runs | <= 10 uApp | 5.83 uApp | ss_cold | the same |
-| `los_deassert_level_fast_hot`: D at ff, 100 C, 1.71 V, low passives | <= 10 uApp | 5.35 uApp | that crossing | the same |
-| `los_hysteresis`: 20 log10(D/A) | >= 1.5 dB | 3.63 dB | ss_cold | the same |
-| `los_assert_level_mismatch`: A, mean less 3 sigma | >= 1.5 uApp | 2.59 uApp | tt | the same, mismatch |
-| `los_deassert_level_mismatch`: D, mean plus 3 sigma | <= 10 uApp | 6.29 uApp | tt | the same, mismatch |
-| `los_hysteresis_mismatch`: 20 log10(D/A), mean less 3 sigma | >= 1.5 dB | 3.57 dB | tt | the same, mismatch |
-| `los_deassert_level_mismatch_fast_hot`: D, mean plus 3 sigma | <= 10 uApp | 6.08 uApp | ff, 100 C, 1.71 V, low passives | the same, mismatch (D alone searched) |
-| `los_assert_level_mismatch_high_supply`: A, mean less 3 sigma | >= 1.5 uApp | 2.76 uApp | ss, 0 C, 1.89 V, high passives | the same, mismatch (A alone searched) |
+| `los_assert_level`: A, from static runs of the detector | >= 1.5 uApp | 3.68 uApp | ss_hot | detector, tap gain of the `receiver` chain |
+| `los_assert_level_high_supply`: A at ss, 0 C, 1.89 V, high passives | >= 1.5 uApp | 4.01 uApp | that crossing | the same |
+| `los_deassert_level`: D, the same runs | <= 10 uApp | 5.75 uApp | ss_cold | the same |
+| `los_deassert_level_fast_hot`: D at ff, 100 C, 1.71 V, low passives | <= 10 uApp | 5.27 uApp | that crossing | the same |
+| `los_hysteresis`: 20 log10(D/A) | >= 1.5 dB | 2.75 dB | ss_cold | the same |
+| `los_assert_level_mismatch`: A, mean less 3 sigma | >= 1.5 uApp | 3.14 uApp | tt | the same, mismatch |
+| `los_deassert_level_mismatch`: D, mean plus 3 sigma | <= 10 uApp | 6.19 uApp | tt | the same, mismatch |
+| `los_hysteresis_mismatch`: 20 log10(D/A), mean less 3 sigma | >= 1.5 dB | 2.54 dB | tt | the same, mismatch |
+| `los_deassert_level_mismatch_fast_hot`: D, mean plus 3 sigma | <= 10 uApp | 6.00 uApp | ff, 100 C, 1.71 V, low passives | the same, mismatch (D alone searched) |
+| `los_assert_level_mismatch_high_supply`: A, mean less 3 sigma | >= 1.5 uApp | 3.33 uApp | ss, 0 C, 1.89 V, high passives | the same, mismatch (A alone searched) |
 | `los_steady_light_mismatch`: samples where LOS does not rise on steady light | 0 | 0 of 30 | tt | the same, mismatch |
+| `los_level_settled` and five rows like it: runs whose `los_raw` at the read differs from its level at the end of the longer hold | 0 | 0 | every corner, both crossings, every sample | the same |
 | `los_assert_dark`: light going dark after data to `los` rising, one edge | <= 40 us | 2.94 us | ss_hot | `receiver` and `los_filter` in one run, extracted DOC loop |
 | `los_assert_steady`: data stopping on steady light to `los` rising, one edge | <= 40 us | 2.19 us | ss_hot | the same |
 | `los_deassert_time`: data returning from dark to `los` falling, one edge | <= 40 us | 10.49 us | ss_cold | the same |
@@ -141,17 +147,17 @@ with PRBS7 at 400 Mb/s, and each mismatch row holds 30 samples with fixed seeds:
 | `los_detector_start_up`: `los_raw` over the measured bits after `en` rises | <= 0.9 V | 6.7e-06 V | ss_hot | `receiver`, wake-up run |
 
 The threshold follows the path's gain: over the four corners and both crossings A lies within
-3.19 to 3.84 uApp and D within 5.35 to 5.83 uApp, where the first detector's levels moved with a
+3.57 to 4.19 uApp and D within 5.27 to 5.75 uApp, where the first detector's levels moved with a
 tap gain that spread by 9.9 dB. At each place:
 
 | Place | A (uApp) | D (uApp) | Hysteresis (dB) | A, mean less 3 sigma | D, mean plus 3 sigma | Hysteresis, mean less 3 sigma |
 |---|---|---|---|---|---|---|
-| tt | 3.37 | 5.59 | 4.38 | 2.59 | 6.29 | 3.57 |
-| ss_hot | 3.19 | 5.51 | 4.76 |  |  |  |
-| ss_cold | 3.84 | 5.83 | 3.63 |  |  |  |
-| ff_cold | 3.47 | 5.51 | 4.01 |  |  |  |
-| ff, 100 C, 1.71 V, low passives | 3.19 | 5.35 | 4.51 |  | 6.08 |  |
-| ss, 0 C, 1.89 V, high passives | 3.52 | 5.59 | 4.01 | 2.76 |  |  |
+| tt | 3.90 | 5.51 | 3.00 | 3.14 | 6.19 | 2.54 |
+| ss_hot | 3.68 | 5.35 | 3.25 |  |  |  |
+| ss_cold | 4.19 | 5.75 | 2.75 |  |  |  |
+| ff_cold | 3.90 | 5.51 | 3.00 |  |  |  |
+| ff, 100 C, 1.71 V, low passives | 3.57 | 5.27 | 3.38 |  | 6.00 |  |
+| ss, 0 C, 1.89 V, high passives | 4.01 | 5.43 | 2.63 | 3.33 |  |  |
 
 The three chain events run in one 50 us transient a corner (`los_events`): data from the
 operating point until `los` falls, dark from 13 us, data back from 30 us, and steady light

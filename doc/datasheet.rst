@@ -84,8 +84,11 @@ table under Results.
      - Loading
    * - ``iin``
      - input
-     - Photocurrent flows into the pin. Data at 400 Mb/s with 20 µApp on a 10 µA average.
-       The average may rise to the largest that the DOC loop holds (model table).
+     - Photocurrent flows into the pin. Data at 400 Mb/s with 20 µApp on a 10 µA average,
+       where the rows of the specification are met. The DOC loop holds more average light
+       (model table), but the output offset grows and the transimpedance falls with it, and
+       near the top of that range the offset row fails at tt and the transimpedance row at
+       ff, 100 °C, 1.71 V.
      - Photodiode anode. The pin sits near 0.73 V at tt, so the photodiode's reverse bias is
        ``vpd`` less that.
    * - ``vpd``

@@ -951,11 +951,12 @@ LOS levels: reads taken before the detector had decided
 The level bench stepped the light at 0.8 us and read ``los_raw`` over 2.18 to 2.20 us, 1.4 us
 after the step. From 20 uApp the signal rectifier droops on its tail current and the filters
 follow, so the rectified difference nears the threshold slowly, and next to the level the
-comparator and the hysteresis loop take longer still to regenerate. In block runs outside the bench at
-tt (the level bench's deck held 10 us, tap levels and gain from ``los_tap``), ``los_raw`` rose
-1.40, 1.69, 2.07 and 2.41 us after steps to 3.40, 3.60, 3.75 and 3.80 uApp, and 6.5 us after
-a step to 3.81 uApp. The bisection took each late rise for signal kept, so A read low and the
-hysteresis high. D read high as well, by less: from dark, 5.45 uApp fell 1.9 us after its step.
+comparator and the hysteresis loop take longer still to regenerate. In block runs outside the
+bench at tt (the level bench's deck as it was, held 10 us, with the tap's levels and gain from
+``los_tap``), ``los_raw`` rose 1.40, 1.69, 2.07 and 2.41 us after steps to 3.40, 3.60, 3.75
+and 3.80 uApp, and 6.5 us after a step to 3.81 uApp. The bisection took each late rise for
+signal kept, so A read low and the hysteresis high. D read high as well, by less: from dark,
+5.45 uApp fell 1.9 us after its step.
 
 A row came first. Every run read ``los_raw`` again at 7 us and counted the runs whose level
 had changed since the read (``unsettled_runs``), with a row at each place where the level
@@ -984,3 +985,6 @@ The runs are 5.3 us long instead of 2.2 us and cost more a microsecond. At tt th
 bench's three places took 503 s of CPU against 171 s before (``signoff sim signoff/alfrin.toml
 los_levels --corner tt --samples 0`` at 09d9d50 and at 9b45e23), and the three level benches
 at every place took 234 minutes of CPU, 30 minutes on 8 cores with nothing else running.
+``.ci/run`` on a clean clone of 02f0dc4 then took 3060 s, against 1596 s for that of cf91020
+and the 30 minutes that CI aims at, and gave the same level figures. ``signoff/pending`` lists
+the CI time.

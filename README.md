@@ -124,7 +124,8 @@ light on 10 uA of average light, with PRBS7 at 400 Mb/s, and each mismatch row h
 samples with fixed seeds. Each run of the level search holds its trial amplitude until
 `los_raw` has settled: it is read 3 us after the step and again at 4.5 us, and a run whose two
 reads differ is repeated with both times doubled. In that sim 15 of the 1092 runs needed the
-longer hold, and none differed there:
+longer hold, and none differed there. `.ci/run` on a clean clone of 02f0dc4 gave the same
+level figures:
 
 | Row | Limit | Worst | Where | Simulated with |
 |---|---|---|---|---|
@@ -219,9 +220,10 @@ and writes `doc/crossings.md`. `make eye-after-data` runs the chain through 150 
 at tt and ss_cold before measuring the eye (about half an hour a corner) and writes
 `doc/long_runs.md`. After `make signoff`, `make datasheet` reruns the chain's benches with the
 schematic DOC loop and rewrites the datasheet's tables and curves from both. `.ci/run` installs what
-the tests use and calls `make test`. On 8 cores `.ci/run` took 1596 s (26.6 minutes) on a
-clean clone of cf91020 with an empty HOME, `signoff run signoff/alfrin.toml` 1465 s of it; for
-its last 13 minutes two other jobs shared the machine. The single loss-of-signal run of the
+the tests use and calls `make test`. On 8 cores `.ci/run` took 3060 s (51 minutes) on a
+clean clone of 02f0dc4 with an empty HOME, the rows of `signoff run signoff/alfrin.toml` 2964 s
+of it, against the 30 minutes that CI aims at, which `signoff/pending` lists. The level
+benches' settled reads take about 234 minutes of CPU of it. The single loss-of-signal run of the
 chain, about 17 minutes a corner, starts first among the project's benches, and the mismatch
 samples at the two crossings search only the level that their rows read.
 

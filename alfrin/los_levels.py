@@ -114,9 +114,9 @@ def settled_read(run, holds=HOLDS):
     the last pair disagreed and level is then the one at its end."""
     if not holds:
         raise ValueError("need at least one pair of holds")
+    if not all(0 < read < end for read, end in holds):
+        raise ValueError("each read must come before its end")
     for longer, (read, end) in enumerate(holds):
-        if not 0 < read < end:
-            raise ValueError("each read must come before its end")
         before, at_read, at_end = run(read, end)
         if at_read == at_end:
             return before, at_read, longer, False

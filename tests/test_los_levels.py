@@ -96,6 +96,10 @@ def test_settled_read_refuses_a_read_after_its_end():
     run, _ = runs_giving([(False, False, False)])
     with pytest.raises(ValueError):
         settled_read(run, ((4.5, 3.0),))
+    run, asked = runs_giving([(False, False, True)])
+    with pytest.raises(ValueError):
+        settled_read(run, ((3.0, 4.5), (9.0, 6.0)))
+    assert asked == []
     with pytest.raises(ValueError):
         settled_read(run, ())
 
